@@ -17,10 +17,13 @@ module mtj(p, n);
     (* type = "instance" *) parameter integer start_high = 0 from [0:1];
 
     real state, high, current, drive_up, drive_down, gate_up, gate_down;
-    real push_up, push_down, tau_state;
+    real push_up, push_down, tau_state, hold;
 
     analog begin
         tau_state = 20e-12;
+
+        // pin the flip node in the operating point, where the cubic has a middle root
+        hold = analysis("static") ? 1e3 : 0.0;
 
         // physical state from the flip node
         if (start_high == 1)
@@ -49,11 +52,11 @@ module mtj(p, n);
         push_down = 0.5 * (1.0 + tanh((V(tdn) - 1.0) / 0.01));
         if (start_high == 1) begin
             I(x) <+ ddt(V(x)) * tau_state
-                + 20.0 * V(x) * (V(x) - 0.5) * (V(x) - 1.0)
+                + 20.0 * V(x) * (V(x) - 0.5) * (V(x) - 1.0) + hold * V(x)
                 - 5.0 * push_down * (1.0 - V(x)) + 5.0 * push_up * V(x);
         end else begin
             I(x) <+ ddt(V(x)) * tau_state
-                + 20.0 * V(x) * (V(x) - 0.5) * (V(x) - 1.0)
+                + 20.0 * V(x) * (V(x) - 0.5) * (V(x) - 1.0) + hold * V(x)
                 - 5.0 * push_up * (1.0 - V(x)) + 5.0 * push_down * V(x);
         end
     end
