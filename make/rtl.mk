@@ -1,0 +1,37 @@
+# Controller RTL, its d_cosim image and its Icarus benches
+
+BUILD ?= build
+
+RTL_SOURCES := rtl/nvtcam_pkg.sv rtl/nvtcam_first_match.sv rtl/nvtcam_good_sync.sv rtl/nvtcam_ctrl.sv
+COSIM_SOURCES := benches/cosim/host_script.sv benches/cosim/macro_host.sv
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: rtl rtl-test rtl-synth
+
+rtl: $(BUILD)/macro_host.vvp
+
+# Image that d_cosim runs through simulation="ivlng", named in its sim_args
+$(BUILD)/macro_host.vvp: $(RTL_SOURCES) $(COSIM_SOURCES) tests/cases/macro_pattern.svh
+	@mkdir -p $(BUILD)
+	$(IVERILOG) -I tests/cases -s macro_host -o $@ $(RTL_SOURCES) $(COSIM_SOURCES)
+
+$(BUILD)/ctrl_tb.vvp: $(RTL_SOURCES) tests/rtl/core_model.sv tests/rtl/ctrl_tb.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) -s ctrl_tb -o $@ $^
+
+$(BUILD)/macro_host_tb.vvp: $(RTL_SOURCES) $(COSIM_SOURCES) tests/rtl/core_model.sv tests/rtl/macro_host_tb.sv tests/cases/macro_pattern.svh
+	@mkdir -p $(BUILD)
+	$(IVERILOG) -I tests/cases -s macro_host_tb -o $@ $(filter %.sv,$^)
+
+# Run both benches and fail on any failure or unknown output; the figures come last
+rtl-test: $(BUILD)/macro_host_tb.vvp $(BUILD)/ctrl_tb.vvp
+	vvp -n $(BUILD)/macro_host_tb.vvp | tee $(BUILD)/macro_host_tb.log
+	grep -q '^macro_host_tb.search_errors = 0$$' $(BUILD)/macro_host_tb.log
+	vvp -n $(BUILD)/ctrl_tb.vvp | tee $(BUILD)/ctrl_tb.log
+	grep -q '^logic.failures = 0$$' $(BUILD)/ctrl_tb.log
+	grep -q '^logic.unknown_outputs = 0$$' $(BUILD)/ctrl_tb.log
+
+# Check that Yosys reads the RTL, infers no latch and drives every output from a flip-flop
+rtl-synth: $(RTL_SOURCES)
+	@mkdir -p $(BUILD)
+	yosys -q -l $(BUILD)/rtl_synth.log -p "read_slang $(RTL_SOURCES); synth -top nvtcam_ctrl; select -assert-none t:\$$dlatch* t:\$$_DLATCH*; select -assert-none o:* %ci1 c:* %i t:\$$_DFF* %d; stat"

@@ -1,0 +1,72 @@
+// Macro host sequence against the core stand-in
+`timescale 1ns/1ps
+
+module macro_host_tb;
+
+  localparam int CYCLE_LIMIT = 400;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        core_good = 1'b1;
+  logic [7:0]  core_match;
+  logic [12:0] control_out;
+  logic [16:0] status_out;
+
+  logic        core_sleep, core_act, core_srch, core_set, core_clr, done;
+  logic [7:0]  core_sel, search_errors, responses;
+  logic [16:0] core_d1, core_d0;
+  int          cycles;
+
+  always #5 clk = ~clk;
+
+  assign {core_sleep, core_act, core_srch, core_set, core_clr, core_sel} = control_out;
+  assign {done, search_errors, responses} = status_out;
+
+  macro_host dut (
+    .bridge_in   ({clk, rst_n, core_match, core_good}),
+    .control_out (control_out),
+    .d1_out      (core_d1),
+    .d0_out      (core_d0),
+    .status_out  (status_out)
+  );
+
+  core_model core (
+    .clk   (clk),
+    .good  (core_good),
+    .sleep (core_sleep),
+    .act   (core_act),
+    .srch  (core_srch),
+    .set   (core_set),
+    .clr   (core_clr),
+    .sel   (core_sel),
+    .d1    (core_d1),
+    .d0    (core_d0),
+    .match (core_match)
+  );
+
+  // Log every response as it arrives
+  always @(negedge clk) begin
+    if (dut.resp_valid)
+      $display("macro_host_tb: cycle %0d op %0d match %b error %b errors %0d",
+               cycles, dut.host.answered.op, dut.resp_match, dut.resp_error,
+               dut.host.search_errors);
+  end
+
+  // Run from reset release to done
+  initial begin
+    $display("macro_host_tb: reset");
+    #23 rst_n = 1'b1;
+    cycles = 0;
+    while (!done && cycles < CYCLE_LIMIT) begin
+      @(posedge clk);
+      cycles++;
+      #1;
+    end
+    $display("macro_host_tb: done %b after %0d clock edges, %0d responses", done, cycles, responses);
+    $display("macro_host_tb.search_errors = %0d", search_errors);
+    $display("macro_host_tb.cycles = %0d", cycles);
+    if (!done) $fatal(1, "macro_host_tb: the sequence did not finish");
+    $finish(0);
+  end
+
+endmodule
