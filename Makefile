@@ -1,10 +1,52 @@
 # NVTCAM build and test
 
 BUILD := build
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all
-all: $(BUILD)/mtj.osdi
+.PHONY: all generate check-generated unit test demo clean
 
+all: $(BUILD)/mtj.osdi rtl
+
+include make/rtl.mk
+
+# MTJ bench model
 $(BUILD)/mtj.osdi: va/mtj.va
 	@mkdir -p $(BUILD)
 	openvaf $< -o $@
+
+# Committed netlists and decks that scripts write
+generate:
+	$(PYTHON) scripts/gen_hierarchy.py
+	$(PYTHON) scripts/gen_states.py
+	$(PYTHON) scripts/gen_macro.py
+
+check-generated:
+	@rm -rf $(BUILD)/generated && mkdir -p $(BUILD)/generated/spice $(BUILD)/generated/benches
+	$(PYTHON) scripts/gen_hierarchy.py --out $(BUILD)/generated/spice
+	$(PYTHON) scripts/gen_states.py --out $(BUILD)/generated/benches/states
+	$(PYTHON) scripts/gen_macro.py --out $(BUILD)/generated/benches
+	diff -r $(BUILD)/generated/spice/word.sp spice/word.sp
+	diff $(BUILD)/generated/spice/array.sp spice/array.sp
+	diff $(BUILD)/generated/spice/core.sp spice/core.sp
+	diff -r $(BUILD)/generated/benches/states benches/states
+	diff $(BUILD)/generated/benches/macro.sp benches/macro.sp
+	@echo "generated files are current"
+
+# Unit tests of the scripts and the controller's own testbench
+unit: check-generated rtl-test
+	$(PYTHON) -m unittest discover -s tests/scripts -v
+
+# What CI runs: build everything, then sign-off on every configuration
+test: all unit
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Whole core with its controller at the typical corner
+demo: all
+	signoff sim signoff/nvtcam.toml macro --corner tt
+
+clean:
+	rm -rf $(BUILD)

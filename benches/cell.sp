@@ -233,7 +233,7 @@ let margin_nofb_key0_mv = 1000 * (vecmin(bmiss0) - vecmax(bmatch0))
 * wrong decisions: X1 high on a match, low on a miss
 compose xmiss values $&x1_0 $&x1_3 $&x1_7 $&x0_1 $&x0_4 $&x0_6
 compose xmatch values $&x1_1 $&x1_2 $&x1_4 $&x1_5 $&x1_6 $&x0_0 $&x0_2 $&x0_3 $&x0_5 $&x0_7
-let decision_errors = mean(xmiss > half) * length(xmiss) + mean(xmatch < half) * length(xmatch)
+let decision_errors = mean(xmiss gt half) * length(xmiss) + mean(xmatch lt half) * length(xmatch)
 
 let sl_drop_mv = 1000 * (vdd - sl_high)
 let slb_rise_mv = 1000 * slb_low

@@ -30,9 +30,9 @@ VSS VSS 0 0
 
 * control inputs
 VRST RST_S 0 pwl(0 {vdd} 10n {vdd} 30n {vdd} 30.06n 0)
-VACT ACT_S 0 pwl(0 0 120n 0 120.06n {vdd})
-VSRCH SRCH_S 0 pwl(0 0 150n 0 150.06n {vdd} 160n {vdd} 160.06n 0
-+ 170n 0 170.06n {vdd} 180n {vdd} 180.06n 0 190n 0 190.06n {vdd} 200n {vdd} 200.06n 0)
+VACT ACT_S 0 pwl(0 0 320n 0 320.06n {vdd})
+VSRCH SRCH_S 0 pwl(0 0 350n 0 350.06n {vdd} 360n {vdd} 360.06n 0
++ 370n 0 370.06n {vdd} 380n {vdd} 380.06n 0 390n 0 390.06n {vdd} 400n {vdd} 400.06n 0)
 RRST RST_S RST 300
 RACT ACT_S ACT 300
 RSRCH SRCH_S SRCH 300
@@ -49,17 +49,17 @@ RSEL6 SEL6 VSS 300
 RSEL7 SEL7 VSS 300
 
 * key columns 0 and 15: search 1 flips bit 0, search 2 flips bit 15, search 3 is word 0 itself
-VK1_0 K1_0 0 pwl(0 0 142n 0 142.06n {vdd} 162n {vdd} 162.06n 0)
-VK0_0 K0_0 0 pwl(0 0 162n 0 162.06n {vdd})
-VK1_15 K1_15 0 pwl(0 0 142n 0 142.06n {vdd} 162n {vdd} 162.06n 0 182n 0 182.06n {vdd})
-VK0_15 K0_15 0 pwl(0 0 162n 0 162.06n {vdd} 182n {vdd} 182.06n 0)
+VK1_0 K1_0 0 pwl(0 0 342n 0 342.06n {vdd} 362n {vdd} 362.06n 0)
+VK0_0 K0_0 0 pwl(0 0 362n 0 362.06n {vdd})
+VK1_15 K1_15 0 pwl(0 0 342n 0 342.06n {vdd} 362n {vdd} 362.06n 0 382n 0 382.06n {vdd})
+VK0_15 K0_15 0 pwl(0 0 362n 0 362.06n {vdd} 382n {vdd} 382.06n 0)
 R1_0 K1_0 D1_0 300
 R0_0 K0_0 D0_0 300
 R1_15 K1_15 D1_15 300
 R0_15 K0_15 D0_15 300
 
 * key columns 1 to 14 hold word 0's bits from the first search on
-VKON KON 0 pwl(0 0 142n 0 142.06n {vdd})
+VKON KON 0 pwl(0 0 342n 0 342.06n {vdd})
 R1_1 KON D1_1 300
 R0_1 VSS D0_1 300
 R1_2 VSS D1_2 300
@@ -113,32 +113,32 @@ XLG GOOD VSS cparasitic c=10f
 set num_threads=1
 save v(xcore.sl0) v(xcore.slb0) v(xcore.sl15) v(xcore.slb15) v(xcore.miss0) v(xcore.miss1)
 + v(xcore.xa.xw0.ml) v(xcore.eval) v(match0) v(match1) v(match2) v(good) v(srch)
-tran 10p 205n
+tran 10p 405n
 let half = vdd / 2
 
 * one-bit miss latency, both polarities, both end columns
-meas tran strong_col0 trig v(xcore.sl0) val=half rise=1 td=145n targ v(xcore.miss0) val=half rise=1 td=145n
-meas tran strong_col15 trig v(xcore.sl15) val=half rise=1 td=145n targ v(xcore.miss1) val=half rise=1 td=145n
-meas tran weak_col15 trig v(xcore.slb15) val=half rise=1 td=165n targ v(xcore.miss0) val=half rise=1 td=165n
-meas tran weak_col0 trig v(xcore.slb0) val=half rise=1 td=165n targ v(xcore.miss1) val=half rise=1 td=165n
+meas tran strong_col0 trig v(xcore.sl0) val=half rise=1 td=345n targ v(xcore.miss0) val=half rise=1 td=345n
+meas tran strong_col15 trig v(xcore.sl15) val=half rise=1 td=345n targ v(xcore.miss1) val=half rise=1 td=345n
+meas tran weak_col15 trig v(xcore.slb15) val=half rise=1 td=365n targ v(xcore.miss0) val=half rise=1 td=365n
+meas tran weak_col0 trig v(xcore.slb0) val=half rise=1 td=365n targ v(xcore.miss1) val=half rise=1 td=365n
 compose latencies values $&strong_col0 $&strong_col15 $&weak_col15 $&weak_col0
 let latency_ns = 1e9 * vecmax(latencies)
 
 * droop of word 0's match line on its full match
-meas tran ml_before find v(xcore.xa.xw0.ml) at=189.9n
-meas tran eval_fall when v(xcore.eval)=half fall=1 td=185n
-meas tran ml_window min v(xcore.xa.xw0.ml) from=190n to=$&eval_fall
-meas tran ml_cycle min v(xcore.xa.xw0.ml) from=190n to=200n
-meas tran window trig v(xcore.eval) val=half rise=1 td=185n targ v(xcore.eval) val=half fall=1 td=185n
+meas tran ml_before find v(xcore.xa.xw0.ml) at=389.9n
+meas tran eval_fall when v(xcore.eval)=half fall=1 td=385n
+meas tran ml_window min v(xcore.xa.xw0.ml) from=390n to=$&eval_fall
+meas tran ml_cycle min v(xcore.xa.xw0.ml) from=390n to=400n
+meas tran window trig v(xcore.eval) val=half rise=1 td=385n targ v(xcore.eval) val=half fall=1 td=385n
 let droop_mv = 1000 * (ml_before - ml_window)
 let droop_cycle_mv = 1000 * (ml_before - ml_cycle)
 let window_ns = 1e9 * window
 
 * outputs late in each search
-meas tran match0_s3 find v(match0) at=199n
-meas tran match0_s1 find v(match0) at=159n
-meas tran match1_s1 find v(match1) at=159n
-meas tran good_end find v(good) at=200n
+meas tran match0_s3 find v(match0) at=399n
+meas tran match0_s1 find v(match0) at=359n
+meas tran match1_s1 find v(match1) at=359n
+meas tran good_end find v(good) at=400n
 
 let strong_col0_ns = 1e9 * strong_col0
 let strong_col15_ns = 1e9 * strong_col15

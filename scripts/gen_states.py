@@ -16,6 +16,10 @@ WORD_DATA = "1010011100101010"
 WORD_OTHER = "0010011100101011"
 WORD_BENCH = [WORD_DATA + "X", WORD_OTHER + "X"] + ["0101100011010101X"] * 6
 
+# Energy-bench pattern: data without don't-cares, searched with every key bit 1
+ENERGY_BENCH = ["0110100110010110X", "1001011001101001X", "0011001111001100X", "1100110000110011X",
+                "0101010110101010X", "1010101001010101X", "0000111111110000X", "1111000000001111X"]
+
 
 def word_states(words):
     """Lines of .param mtj_W_C_B for every word, column and MTJ. Text is bit 15 first, valid last."""
@@ -40,8 +44,9 @@ def main():
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "benches" / "states"))
     folder = Path(parser.parse_args().out)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "word.inc").write_text(word_states(WORD_BENCH))
-    print(f"wrote {folder / 'word.inc'}")
+    for name, words in (("word", WORD_BENCH), ("energy", ENERGY_BENCH)):
+        (folder / f"{name}.inc").write_text(word_states(words))
+        print(f"wrote {folder / f'{name}.inc'}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,105 @@
+"""Tests of the netlist and deck generators."""
+
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
+
+import gen_hierarchy  # noqa: E402
+import gen_macro  # noqa: E402
+import gen_states  # noqa: E402
+
+
+class StatesTest(unittest.TestCase):
+    def test_stored_values_map_to_mtj_pairs(self):
+        print("checking the MTJ pairs of 0, 1 and X")
+        text = gen_states.word_states(["0000000000000001" + "X"])
+        self.assertIn(".param mtj_0_0_1=1 mtj_0_0_2=0", text)  # bit 0 holds 1: (high, low)
+        self.assertIn(".param mtj_0_15_1=0 mtj_0_15_2=1", text)  # bit 15 holds 0: (low, high)
+        self.assertIn(".param mtj_0_16_1=1 mtj_0_16_2=1", text)  # valid cell holds X
+
+    def test_bit_order_is_not_reversed(self):
+        print("checking that bit 15 comes first in the text")
+        low = gen_states.word_states(["1000000000000000X"])
+        self.assertIn(".param mtj_0_15_1=1 mtj_0_15_2=0", low)
+        self.assertIn(".param mtj_0_0_1=0 mtj_0_0_2=1", low)
+
+    def test_garbled_word_fails(self):
+        print("checking that a garbled word is refused")
+        for text in ("0101", "010101010101010Z1", "01010101010101010X"):
+            with self.assertRaises(ValueError):
+                gen_states.word_states([text])
+
+
+class MacroTest(unittest.TestCase):
+    PATTERN = """
+function automatic string macro_rule(input int word);
+  case (word)
+    0: return "1010_0101_1100_0011";
+    1: return "0101_1010_0011_1100";
+    2: return "1111_0000_XXXX_1111";
+    3: return "0000_1111_XXXX_0000";
+    4: return "1100_1100_1100_XXXX";
+    5: return "XXXX_XXXX_1010_1010";
+    6: return "1010_0101_1100_001X";
+    7: return "0110_X001_0110_1X01";
+    default: return "";
+  endcase
+endfunction
+"""
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".svh", delete=False)
+        handle.write(text)
+        handle.close()
+        return handle.name
+
+    def test_rules_are_read_with_the_valid_cell(self):
+        print("checking the pattern file reader")
+        words = gen_macro.rules(self.write(self.PATTERN))
+        self.assertEqual(words[0], "1010010111000011X")
+        self.assertEqual(words[7], "0110X00101101X01X")
+
+    def test_every_mtj_starts_opposite(self):
+        print("checking that every MTJ starts opposite to its written state")
+        words = gen_macro.rules(self.write(self.PATTERN))
+        flags = gen_macro.mtj_flags(words)
+        self.assertEqual(len(flags), 8 * 17 * 2)
+        text = gen_macro.start_states(words)
+        for (index, column, mtj), high in flags.items():
+            self.assertIn(f".param mtj_{index}_{column}_{mtj}={1 - high}\n", text)
+
+    def test_missing_or_short_rule_fails(self):
+        print("checking that a missing or short rule is refused")
+        with self.assertRaises(ValueError):
+            gen_macro.rules(self.write(self.PATTERN.replace('    7: return "0110_X001_0110_1X01";\n', "")))
+        with self.assertRaises(ValueError):
+            gen_macro.rules(self.write(self.PATTERN.replace("0110_X001_0110_1X01", "0110_X001_0110")))
+        with self.assertRaises(ValueError):
+            gen_macro.rules(self.write("nothing here"))
+
+
+class HierarchyTest(unittest.TestCase):
+    def test_word_has_seventeen_cells_and_one_sense(self):
+        print("checking the word netlist")
+        text = gen_hierarchy.word()
+        self.assertEqual(sum(line.endswith(" cell") for line in text.split("\n")), 17)
+        self.assertEqual(sum(line.endswith(" match_sense") for line in text.split("\n")), 1)
+
+    def test_array_has_every_mtj_once(self):
+        print("checking that the array holds 272 MTJs")
+        text = gen_hierarchy.array()
+        names = [line.split()[0] for line in text.split("\n") if line.startswith("NB")]
+        self.assertEqual(len(names), 272)
+        self.assertEqual(len(set(names)), 272)
+
+    def test_no_multiplier_on_own_subcircuits(self):
+        print("checking that no instance carries m=")
+        for text in (gen_hierarchy.word(), gen_hierarchy.array(), gen_hierarchy.core()):
+            self.assertNotIn(" m=", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
