@@ -19,7 +19,7 @@ NVTCAM cell testbench
 .param b1_4=1 b2_4=0 b1_5=1 b2_5=1 b1_6=1 b2_6=0 b1_7=0 b2_7=1
 
 * footer slice, one seventeenth of the sleep switch footer
-.param footer_w=2000u
+.param footer_w=3000u
 
 * supplies
 VDD VDD 0 {vdd}
@@ -137,72 +137,73 @@ XB SRCH ACT D1 D0 VSS VDD VSS column_bench
 
 .control
 set num_threads=1
-save v(xa.eval) v(xb.eval)
+save v(vdd) v(xa.eval) v(xb.eval)
 + v(xa.mid0) v(xa.mid1) v(xa.mid2) v(xa.mid3) v(xa.mid4) v(xa.mid5) v(xa.mid6) v(xa.mid7)
 + v(xb.mid0) v(xb.mid1) v(xb.mid2) v(xb.mid3) v(xb.mid4) v(xb.mid5) v(xb.mid6) v(xb.mid7)
 + v(xa.xc0.x1) v(xa.xc1.x1) v(xa.xc2.x1) v(xa.xc3.x1) v(xa.xc4.x1) v(xa.xc5.x1) v(xa.xc6.x1) v(xa.xc7.x1)
 + v(xa.sl) v(xa.slb) v(xa.vssa)
 + v(xa.wln0) v(xa.wln1) v(xa.wln2) v(xa.wln3) v(xa.wln4) v(xa.wln5) v(xa.wln6) v(xa.wln7)
 + v(xa.wlp_b0) v(xa.wlp_b1) v(xa.wlp_b2) v(xa.wlp_b3) v(xa.wlp_b4) v(xa.wlp_b5) v(xa.wlp_b6) v(xa.wlp_b7)
-tran 5p 18n
+tran 20p 18n
 
-* sample every level as the window closes
-let half = vdd / 2
-meas tran a1_0 find v(xa.mid0) when v(xa.eval)=half fall=1
-meas tran a1_1 find v(xa.mid1) when v(xa.eval)=half fall=1
-meas tran a1_2 find v(xa.mid2) when v(xa.eval)=half fall=1
-meas tran a1_3 find v(xa.mid3) when v(xa.eval)=half fall=1
-meas tran a1_4 find v(xa.mid4) when v(xa.eval)=half fall=1
-meas tran a1_5 find v(xa.mid5) when v(xa.eval)=half fall=1
-meas tran a1_6 find v(xa.mid6) when v(xa.eval)=half fall=1
-meas tran a1_7 find v(xa.mid7) when v(xa.eval)=half fall=1
-meas tran a0_0 find v(xa.mid0) when v(xa.eval)=half fall=2
-meas tran a0_1 find v(xa.mid1) when v(xa.eval)=half fall=2
-meas tran a0_2 find v(xa.mid2) when v(xa.eval)=half fall=2
-meas tran a0_3 find v(xa.mid3) when v(xa.eval)=half fall=2
-meas tran a0_4 find v(xa.mid4) when v(xa.eval)=half fall=2
-meas tran a0_5 find v(xa.mid5) when v(xa.eval)=half fall=2
-meas tran a0_6 find v(xa.mid6) when v(xa.eval)=half fall=2
-meas tran a0_7 find v(xa.mid7) when v(xa.eval)=half fall=2
-meas tran b1_0 find v(xb.mid0) when v(xb.eval)=half fall=1
-meas tran b1_1 find v(xb.mid1) when v(xb.eval)=half fall=1
-meas tran b1_2 find v(xb.mid2) when v(xb.eval)=half fall=1
-meas tran b1_3 find v(xb.mid3) when v(xb.eval)=half fall=1
-meas tran b1_4 find v(xb.mid4) when v(xb.eval)=half fall=1
-meas tran b1_5 find v(xb.mid5) when v(xb.eval)=half fall=1
-meas tran b1_6 find v(xb.mid6) when v(xb.eval)=half fall=1
-meas tran b1_7 find v(xb.mid7) when v(xb.eval)=half fall=1
-meas tran b0_0 find v(xb.mid0) when v(xb.eval)=half fall=2
-meas tran b0_1 find v(xb.mid1) when v(xb.eval)=half fall=2
-meas tran b0_2 find v(xb.mid2) when v(xb.eval)=half fall=2
-meas tran b0_3 find v(xb.mid3) when v(xb.eval)=half fall=2
-meas tran b0_4 find v(xb.mid4) when v(xb.eval)=half fall=2
-meas tran b0_5 find v(xb.mid5) when v(xb.eval)=half fall=2
-meas tran b0_6 find v(xb.mid6) when v(xb.eval)=half fall=2
-meas tran b0_7 find v(xb.mid7) when v(xb.eval)=half fall=2
+* sample every level as EVAL starts to fall, before the drivers switch
+let half = vecmax(v(vdd)) / 2
+let late = 0.95 * vecmax(v(vdd))
+meas tran a1_0 find v(xa.mid0) when v(xa.eval)=$&late fall=1
+meas tran a1_1 find v(xa.mid1) when v(xa.eval)=$&late fall=1
+meas tran a1_2 find v(xa.mid2) when v(xa.eval)=$&late fall=1
+meas tran a1_3 find v(xa.mid3) when v(xa.eval)=$&late fall=1
+meas tran a1_4 find v(xa.mid4) when v(xa.eval)=$&late fall=1
+meas tran a1_5 find v(xa.mid5) when v(xa.eval)=$&late fall=1
+meas tran a1_6 find v(xa.mid6) when v(xa.eval)=$&late fall=1
+meas tran a1_7 find v(xa.mid7) when v(xa.eval)=$&late fall=1
+meas tran a0_0 find v(xa.mid0) when v(xa.eval)=$&late fall=2
+meas tran a0_1 find v(xa.mid1) when v(xa.eval)=$&late fall=2
+meas tran a0_2 find v(xa.mid2) when v(xa.eval)=$&late fall=2
+meas tran a0_3 find v(xa.mid3) when v(xa.eval)=$&late fall=2
+meas tran a0_4 find v(xa.mid4) when v(xa.eval)=$&late fall=2
+meas tran a0_5 find v(xa.mid5) when v(xa.eval)=$&late fall=2
+meas tran a0_6 find v(xa.mid6) when v(xa.eval)=$&late fall=2
+meas tran a0_7 find v(xa.mid7) when v(xa.eval)=$&late fall=2
+meas tran b1_0 find v(xb.mid0) when v(xb.eval)=$&late fall=1
+meas tran b1_1 find v(xb.mid1) when v(xb.eval)=$&late fall=1
+meas tran b1_2 find v(xb.mid2) when v(xb.eval)=$&late fall=1
+meas tran b1_3 find v(xb.mid3) when v(xb.eval)=$&late fall=1
+meas tran b1_4 find v(xb.mid4) when v(xb.eval)=$&late fall=1
+meas tran b1_5 find v(xb.mid5) when v(xb.eval)=$&late fall=1
+meas tran b1_6 find v(xb.mid6) when v(xb.eval)=$&late fall=1
+meas tran b1_7 find v(xb.mid7) when v(xb.eval)=$&late fall=1
+meas tran b0_0 find v(xb.mid0) when v(xb.eval)=$&late fall=2
+meas tran b0_1 find v(xb.mid1) when v(xb.eval)=$&late fall=2
+meas tran b0_2 find v(xb.mid2) when v(xb.eval)=$&late fall=2
+meas tran b0_3 find v(xb.mid3) when v(xb.eval)=$&late fall=2
+meas tran b0_4 find v(xb.mid4) when v(xb.eval)=$&late fall=2
+meas tran b0_5 find v(xb.mid5) when v(xb.eval)=$&late fall=2
+meas tran b0_6 find v(xb.mid6) when v(xb.eval)=$&late fall=2
+meas tran b0_7 find v(xb.mid7) when v(xb.eval)=$&late fall=2
 
 * decisions at INV1's output
-meas tran x1_0 find v(xa.xc0.x1) when v(xa.eval)=half fall=1
-meas tran x1_1 find v(xa.xc1.x1) when v(xa.eval)=half fall=1
-meas tran x1_2 find v(xa.xc2.x1) when v(xa.eval)=half fall=1
-meas tran x1_3 find v(xa.xc3.x1) when v(xa.eval)=half fall=1
-meas tran x1_4 find v(xa.xc4.x1) when v(xa.eval)=half fall=1
-meas tran x1_5 find v(xa.xc5.x1) when v(xa.eval)=half fall=1
-meas tran x1_6 find v(xa.xc6.x1) when v(xa.eval)=half fall=1
-meas tran x1_7 find v(xa.xc7.x1) when v(xa.eval)=half fall=1
-meas tran x0_0 find v(xa.xc0.x1) when v(xa.eval)=half fall=2
-meas tran x0_1 find v(xa.xc1.x1) when v(xa.eval)=half fall=2
-meas tran x0_2 find v(xa.xc2.x1) when v(xa.eval)=half fall=2
-meas tran x0_3 find v(xa.xc3.x1) when v(xa.eval)=half fall=2
-meas tran x0_4 find v(xa.xc4.x1) when v(xa.eval)=half fall=2
-meas tran x0_5 find v(xa.xc5.x1) when v(xa.eval)=half fall=2
-meas tran x0_6 find v(xa.xc6.x1) when v(xa.eval)=half fall=2
-meas tran x0_7 find v(xa.xc7.x1) when v(xa.eval)=half fall=2
+meas tran x1_0 find v(xa.xc0.x1) when v(xa.eval)=$&late fall=1
+meas tran x1_1 find v(xa.xc1.x1) when v(xa.eval)=$&late fall=1
+meas tran x1_2 find v(xa.xc2.x1) when v(xa.eval)=$&late fall=1
+meas tran x1_3 find v(xa.xc3.x1) when v(xa.eval)=$&late fall=1
+meas tran x1_4 find v(xa.xc4.x1) when v(xa.eval)=$&late fall=1
+meas tran x1_5 find v(xa.xc5.x1) when v(xa.eval)=$&late fall=1
+meas tran x1_6 find v(xa.xc6.x1) when v(xa.eval)=$&late fall=1
+meas tran x1_7 find v(xa.xc7.x1) when v(xa.eval)=$&late fall=1
+meas tran x0_0 find v(xa.xc0.x1) when v(xa.eval)=$&late fall=2
+meas tran x0_1 find v(xa.xc1.x1) when v(xa.eval)=$&late fall=2
+meas tran x0_2 find v(xa.xc2.x1) when v(xa.eval)=$&late fall=2
+meas tran x0_3 find v(xa.xc3.x1) when v(xa.eval)=$&late fall=2
+meas tran x0_4 find v(xa.xc4.x1) when v(xa.eval)=$&late fall=2
+meas tran x0_5 find v(xa.xc5.x1) when v(xa.eval)=$&late fall=2
+meas tran x0_6 find v(xa.xc6.x1) when v(xa.eval)=$&late fall=2
+meas tran x0_7 find v(xa.xc7.x1) when v(xa.eval)=$&late fall=2
 
 * window and drops
-meas tran window_ns trig v(xa.eval) val=half rise=1 targ v(xa.eval) val=half fall=1
-meas tran sl_high find v(xa.sl) when v(xa.eval)=half fall=1
-meas tran slb_low find v(xa.slb) when v(xa.eval)=half fall=1
+meas tran window_ns trig v(xa.eval) val=$&half rise=1 targ v(xa.eval) val=$&half fall=1
+meas tran sl_high find v(xa.sl) when v(xa.eval)=$&late fall=1
+meas tran slb_low find v(xa.slb) when v(xa.eval)=$&late fall=1
 meas tran vssa_peak max v(xa.vssa)
 
 * largest gate-source voltage of the select transistors

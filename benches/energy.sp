@@ -104,7 +104,7 @@ let supply = -v(vdd) * i(vdd)
 meas tran search_j integ supply from=349n to=369n
 meas tran idle_w avg supply from=325n to=345n
 meas tran cycle_w avg supply from=449n to=549n
-meas tran window trig v(xcore.eval) val={vdd/2} rise=1 td=445n targ v(xcore.eval) val={vdd/2} fall=1 td=445n
+meas tran window trig v(xcore.eval) val=$&half rise=1 td=445n targ v(xcore.eval) val=$&half fall=1 td=445n
 let search_fj_per_bit = search_j / 128 * 1e15
 let search_pj = search_j * 1e12
 let power_mw = cycle_w * 1e3

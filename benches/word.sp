@@ -111,25 +111,25 @@ XLG GOOD VSS cparasitic c=10f
 
 .control
 set num_threads=1
-save v(xcore.sl0) v(xcore.slb0) v(xcore.sl15) v(xcore.slb15) v(xcore.miss0) v(xcore.miss1)
+save v(vdd) v(xcore.sl0) v(xcore.slb0) v(xcore.sl15) v(xcore.slb15) v(xcore.miss0) v(xcore.miss1)
 + v(xcore.xa.xw0.ml) v(xcore.eval) v(match0) v(match1) v(match2) v(good) v(srch)
 tran 10p 405n
-let half = vdd / 2
+let half = vecmax(v(vdd)) / 2
 
 * one-bit miss latency, both polarities, both end columns
-meas tran strong_col0 trig v(xcore.sl0) val=half rise=1 td=345n targ v(xcore.miss0) val=half rise=1 td=345n
-meas tran strong_col15 trig v(xcore.sl15) val=half rise=1 td=345n targ v(xcore.miss1) val=half rise=1 td=345n
-meas tran weak_col15 trig v(xcore.slb15) val=half rise=1 td=365n targ v(xcore.miss0) val=half rise=1 td=365n
-meas tran weak_col0 trig v(xcore.slb0) val=half rise=1 td=365n targ v(xcore.miss1) val=half rise=1 td=365n
+meas tran strong_col0 trig v(xcore.sl0) val=$&half rise=1 td=345n targ v(xcore.miss0) val=$&half rise=1 td=345n
+meas tran strong_col15 trig v(xcore.sl15) val=$&half rise=1 td=345n targ v(xcore.miss1) val=$&half rise=1 td=345n
+meas tran weak_col15 trig v(xcore.slb15) val=$&half rise=1 td=365n targ v(xcore.miss0) val=$&half rise=1 td=365n
+meas tran weak_col0 trig v(xcore.slb0) val=$&half rise=1 td=365n targ v(xcore.miss1) val=$&half rise=1 td=365n
 compose latencies values $&strong_col0 $&strong_col15 $&weak_col15 $&weak_col0
 let latency_ns = 1e9 * vecmax(latencies)
 
 * droop of word 0's match line on its full match
 meas tran ml_before find v(xcore.xa.xw0.ml) at=389.9n
-meas tran eval_fall when v(xcore.eval)=half fall=1 td=385n
+meas tran eval_fall when v(xcore.eval)=$&half fall=1 td=385n
 meas tran ml_window min v(xcore.xa.xw0.ml) from=390n to=$&eval_fall
 meas tran ml_cycle min v(xcore.xa.xw0.ml) from=390n to=400n
-meas tran window trig v(xcore.eval) val=half rise=1 td=385n targ v(xcore.eval) val=half fall=1 td=385n
+meas tran window trig v(xcore.eval) val=$&half rise=1 td=385n targ v(xcore.eval) val=$&half fall=1 td=385n
 let droop_mv = 1000 * (ml_before - ml_window)
 let droop_cycle_mv = 1000 * (ml_before - ml_cycle)
 let window_ns = 1e9 * window

@@ -162,10 +162,10 @@ def macro_deck(words, vvp):
     lines += ["* output loads beside the controller inputs"]
     lines += [f"XLM{index} MATCH{index} VSS cparasitic c=10f" for index in range(WORDS)]
     lines += ["XLG GOOD VSS cparasitic c=10f", ""]
-    lines += [".control", "set num_threads=1", saves(), "tran 20p 1.9u", "let half = vdd / 2", ""]
+    lines += [".control", "set num_threads=1", saves(), "tran 20p 1.9u", "let half = vecmax(v(vdd)) / 2", ""]
     lines += ["* the sixteenth response closes the writes; done closes the searches",
-              "meas tran t_written when v(resp4)=half rise=1",
-              "meas tran t_done when v(done)=half rise=1",
+              "meas tran t_written when v(resp4)=$&half rise=1",
+              "meas tran t_done when v(done)=$&half rise=1",
               "let t_end = t_done + 5n", ""]
     lines += ["* every MTJ after the writes and at the end"]
     lines += state_vector(flags, "t_written", "w")

@@ -23,7 +23,7 @@ module mtj(p, n);
         tau_state = 20e-12;
 
         // pin the flip node in the operating point, where the cubic has a middle root
-        hold = analysis("static") ? 1e3 : 0.0;
+        hold = (analysis("static") || $abstime <= 0.0) ? 1e3 : 0.0;
 
         // physical state from the flip node
         if (start_high == 1)
