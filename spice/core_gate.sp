@@ -1,0 +1,45 @@
+* NVTCAM core input gate
+.subckt core_gate ACT SRCH SET CLR GOOD RST ACT_G SRCH_G SET_G CLR_G VDD VSSA VSS
+
+* enable = GOOD and not RST
+XGI1 GOOD_B GOOD VDD VDD sg13_lv_pmos w=1u l=0.13u
+XGI2 GOOD_B GOOD VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
+XEN1 EN1 GOOD_B VDD VDD sg13_lv_pmos w=4u l=0.13u
+XEN2 EN RST EN1 VDD sg13_lv_pmos w=4u l=0.13u
+XEN3 EN GOOD_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
+XEN4 EN RST VSSA VSS sg13_lv_nmos w=1u l=0.13u
+
+* ACT_G
+XAA1 ACT_N ACT VDD VDD sg13_lv_pmos w=2u l=0.13u
+XAA2 ACT_N EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XAA3 ACT_N ACT AA1 VSS sg13_lv_nmos w=2u l=0.13u
+XAA4 AA1 EN VSSA VSS sg13_lv_nmos w=2u l=0.13u
+* eight row-driver inputs and the column wire, about 180 fF
+XAB1 ACT_G ACT_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XAB2 ACT_G ACT_N VSSA VSS sg13_lv_nmos w=4u l=0.13u
+
+* SRCH_G
+XSA1 SRCH_N SRCH VDD VDD sg13_lv_pmos w=2u l=0.13u
+XSA2 SRCH_N EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XSA3 SRCH_N SRCH SA1 VSS sg13_lv_nmos w=2u l=0.13u
+XSA4 SA1 EN VSSA VSS sg13_lv_nmos w=2u l=0.13u
+* the timing block's input, about 10 fF with its wire
+XSB1 SRCH_G SRCH_N VDD VDD sg13_lv_pmos w=2u l=0.13u
+XSB2 SRCH_G SRCH_N VSSA VSS sg13_lv_nmos w=1u l=0.13u
+
+* SET_G
+XTA1 SET_N SET VDD VDD sg13_lv_pmos w=2u l=0.13u
+XTA2 SET_N EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XTA3 SET_N SET TA1 VSS sg13_lv_nmos w=2u l=0.13u
+XTA4 TA1 EN VSSA VSS sg13_lv_nmos w=2u l=0.13u
+XTB1 SET_G SET_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XTB2 SET_G SET_N VSSA VSS sg13_lv_nmos w=4u l=0.13u
+
+* CLR_G
+XCA1 CLR_N CLR VDD VDD sg13_lv_pmos w=2u l=0.13u
+XCA2 CLR_N EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XCA3 CLR_N CLR CA1 VSS sg13_lv_nmos w=2u l=0.13u
+XCA4 CA1 EN VSSA VSS sg13_lv_nmos w=2u l=0.13u
+XCB1 CLR_G CLR_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XCB2 CLR_G CLR_N VSSA VSS sg13_lv_nmos w=4u l=0.13u
+.ends core_gate
