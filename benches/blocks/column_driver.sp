@@ -100,9 +100,7 @@ XTGP7 MID7 VDD WBL VDD sg13_lv_pmos w=2u l=0.13u
 set num_threads=1
 save v(vdd) v(eval) v(set) v(sl) v(slb) v(wbl) i(vdd) i(visl) i(vislb) i(viwbl)
 + i(veval) i(vset) i(vclr) i(vd1) i(vd0)
-* Start from zero (uic): the operating point can leave an MTJ state node on the unstable
-* middle branch of its bistable equation, which reads as 3 kOhm.
-tran 2p 28n uic
+tran 2p 28n
 
 let vsup = v(vdd)[0]
 let half = vsup / 2
