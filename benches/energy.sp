@@ -6,6 +6,7 @@ NVTCAM search energy testbench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .param vdd=1.2
 .include ../spice/mtj_bench.sp
 .include ../spice/cell.sp
@@ -97,7 +98,7 @@ XLG GOOD VSS cparasitic c=10f
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(xcore.eval) v(match0) v(good)
-tran 10p 650n
+tran 100p 650n
 let supply = -v(vdd) * i(vdd)
 
 * one search cycle, SRCH high and the precharge cycle after it

@@ -8,6 +8,7 @@ NVTCAM word testbench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .param vdd=1.2
 .include ../spice/mtj_bench.sp
 .include ../spice/cell.sp
@@ -113,7 +114,7 @@ XLG GOOD VSS cparasitic c=10f
 set num_threads=1
 save v(vdd) v(xcore.sl0) v(xcore.slb0) v(xcore.sl15) v(xcore.slb15) v(xcore.miss0) v(xcore.miss1)
 + v(xcore.xa.xw0.ml) v(xcore.eval) v(match0) v(match1) v(match2) v(good) v(srch)
-tran 10p 405n
+tran 100p 405n
 let half = vecmax(v(vdd)) / 2
 
 * one-bit miss latency, both polarities, both end columns

@@ -145,6 +145,7 @@ def macro_deck(words, vvp):
     lines += [".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
+              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ",
               ".param vdd=1.2"]
     lines += [f".include ../spice/{block}.sp" for block in BLOCKS]
     lines += [".include states/macro.inc", "", OUTPUT_STAGE]
@@ -162,7 +163,7 @@ def macro_deck(words, vvp):
     lines += ["* output loads beside the controller inputs"]
     lines += [f"XLM{index} MATCH{index} VSS cparasitic c=10f" for index in range(WORDS)]
     lines += ["XLG GOOD VSS cparasitic c=10f", ""]
-    lines += [".control", "set num_threads=1", saves(), "tran 20p 1.9u", "let half = vecmax(v(vdd)) / 2", ""]
+    lines += [".control", "set num_threads=1", saves(), "tran 200p 1.9u", "let half = vecmax(v(vdd)) / 2", ""]
     lines += ["* the sixteenth response closes the writes; done closes the searches",
               "meas tran t_written when v(resp4)=$&half rise=1",
               "meas tran t_done when v(done)=$&half rise=1",
