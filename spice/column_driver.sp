@@ -42,8 +42,8 @@ XBC1 SBN3 SBN2 VDD VDD sg13_lv_pmos w=50u l=0.13u ng=8
 XBC2 SBN3 SBN2 VSSA VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * SLB stage
-* 8 Ohm at ss: 10 mV at 1.2 mA sourced in key 0
-XBD1 SLB SBN3 VDD VDD sg13_lv_pmos w=330u l=0.13u ng=48
+* 20 Ohm at ss: key 0 sources at most 0.8 mA, and T2 follows WLN, not SLB
+XBD1 SLB SBN3 VDD VDD sg13_lv_pmos w=112u l=0.13u ng=16
 * 7 Ohm at ss: 10 mV at the 1.45 mA sunk in key 1
 XBD2 SLB SBN3 VSSA VSS sg13_lv_nmos w=104u l=0.13u ng=20
 

@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each note is a design failure met while the macro was built, with its cause and its fix.
+
+MTJ model
+---------
+
+MTJ state on the middle root
+   At fs and -40 C the operating point of the cell bench left some MTJs at a resistance of
+   3 kOhm. The flip node is a cubic bistable, and the solver settled on its unstable middle
+   root. The flip node is now pinned to its start state in every operating point.
+
+Pin not seen during gmin stepping
+   The first pin used ``analysis("static")``. Where ngspice needed dynamic gmin stepping for the
+   operating point of a column of cells, the pin was not applied and MTJs started at 0.5 or in
+   the wrong state. The pin now also holds while ``$abstime`` is zero.
+
+Cell
+----
+
+INV1 trip point drifting with temperature
+   A first INV1 with a long, narrow NMOS (0.3/1 um) tripped at 0.50 VDD at -40 C and 0.66 VDD
+   at 105 C, because the long device slows more with temperature than the short PMOS. Both
+   devices now have the minimum length (PMOS 3 um, NMOS 0.5 um), which trips at 0.53 to 0.59
+   VDD over the corners.
+
+Weak-polarity levels with one trip point
+   With T1 at 8 um and T2 at 4 um the strong polarity sat well below the weak one, and the
+   combined margin at tt was 111 mV although each polarity alone had more than 160 mV. T1 was
+   narrowed to 4 um and T2 widened to 6 um, which lowers the strong levels and raises the weak
+   miss level. The combined margin with ideal boosted gates rose to 165 mV at tt.
+
+Testbenches
+-----------
+
+Levels sampled while the drivers switch
+   The cell bench first sampled MID when EVAL fell through VDD/2. By then the EVAL driver and
+   the column driver were discharging into the virtual ground, which rose by 110 mV. The levels
+   are now sampled when EVAL starts to fall (0.95 VDD).
+
+Control-section syntax
+   ``>`` in an ngspice control line is an output redirection, so a vector comparison silently
+   wrote a file. The benches use ``gt`` and ``lt``. A ``.param`` is not a vector in the control
+   section, so the supply is read back from ``v(vdd)``.
+
+Periphery
+---------
+
+Supply monitor too slow with an rppd divider
+   The first monitor lagged 40 to 70 ns on a 1 V/us ramp, because the divider's own capacitance
+   sat on the sense node. A rhigh divider with a MIM capacitor across the upper resistor, and an
+   NMOS first stage against a current-limited thick-oxide load, brought the lag to 5 ns at tt.
+   At ss and fs it is still 11 to 14 ns against the 10 ns target.
+
+Monitor sleep current
+   The monitor's sleep current first read 2 to 200 nA. The reference node discharged through
+   2.4 MOhm over microseconds and kept the detector on. A discharge switch on the reference fixed
+   it.
+
+SLB pull-up oversized
+   The SLB pull-up was first sized for 10 mV at 1.2 mA, which cost 2 pJ per key-0 column in every
+   search. In the weak polarity T2 is a source follower whose level follows WLN, and the column
+   draws at most 0.8 mA, so the pull-up was cut from 330 um to 112 um.
+
+Controller
+----------
+
+Reserved words in Icarus
+   ``first_match``, ``before`` and ``program`` are SystemVerilog keywords, and Icarus stopped with
+   a syntax error. The instances and variables were renamed.
+
+d_cosim port width
+   Icarus passes at most 32 bits per port to ngspice. With one 64-bit output vector the upper
+   bits never moved. The wrapper now has four output vectors of 32 bits or fewer.
+
+Testbench gap on the precharge cycle
+   The first controller testbench never searched straight after a write or a reset, so a
+   controller with no precharge cycle passed. Command streams that search right after every
+   kind of ACT-low period now cover it.
