@@ -34,6 +34,13 @@ Weak-polarity levels with one trip point
 Testbenches
 -----------
 
+Word supply lost in the hierarchy
+   In the first core runs every node inside the words sat at ground, although the row drivers
+   beside them worked. ngspice loses the connection of a node named like a parameter on an
+   instance line of 100 or more nodes, and sign-off defines the parameter ``vdd`` while the word
+   and array instances carry over 100 nodes. The supply net of the word, the array and the core
+   is now called VPWR.
+
 Levels sampled while the drivers switch
    The cell bench first sampled MID when EVAL fell through VDD/2. By then the EVAL driver and
    the column driver were discharging into the virtual ground, which rose by 110 mV. The levels

@@ -35,3 +35,12 @@ rtl-test: $(BUILD)/macro_host_tb.vvp $(BUILD)/ctrl_tb.vvp
 rtl-synth: $(RTL_SOURCES)
 	@mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/rtl_synth.log -p "read_slang $(RTL_SOURCES); synth -top nvtcam_ctrl; select -assert-none t:\$$dlatch* t:\$$_DLATCH*; select -assert-none o:* %ci1 c:* %i t:\$$_DFF* %d; stat"
+
+# Image of the powercycle bench, whose host keeps its state through the controller's resets
+POWER_SOURCES := benches/cosim/power_script.sv benches/cosim/power_host.sv
+
+rtl: $(BUILD)/power_host.vvp
+
+$(BUILD)/power_host.vvp: $(RTL_SOURCES) $(POWER_SOURCES) tests/cases/macro_pattern.svh tests/cases/power_pattern.svh
+	@mkdir -p $(BUILD)
+	$(IVERILOG) -I tests/cases -s power_host -o $@ $(RTL_SOURCES) $(POWER_SOURCES)
