@@ -39,8 +39,11 @@ RACT ACT_S ACT 300
 
 .subckt column_bench SRCH ACT D1 D0 FBE_EN VDD VSS
 * window timing, loaded as in the core
-XT SRCH PRE_B EVAL BOOST FBE_TIMED VDD VSSA VSS timing
-XAND FBE_IN FBE_TIMED FBE_EN VDD VSSA VSS fbe_gate
+* Timing and row drivers serve the whole array, so their current returns through a full
+* footer of its own and only the column's share passes the slice below.
+XT SRCH PRE_B EVAL BOOST FBE_TIMED VDD VSSG VSS timing
+XAND FBE_IN FBE_TIMED FBE_EN VDD VSSG VSS fbe_gate
+XFG VSSG VDD VSS VSS sg13_hv_nmos w={footer_w} l=0.45u ng=300
 XWE EVAL VSS cparasitic c=250f
 XWB BOOST VSS cparasitic c=140f
 XWF FBE_IN VSS cparasitic c=140f
@@ -56,14 +59,14 @@ XWWBL WBL VSS cparasitic c=10f
 XF VSSA VDD VSS VSS sg13_hv_nmos w={footer_w/17} l=0.45u ng=20
 
 * eight rows
-XR0 ACT VSS VSS VSS BOOST FBE_IN WLP_B0 WLN0 WWL0 WWL_B0 FBE0 VDD VSSA VSS row_driver
-XR1 ACT VSS VSS VSS BOOST FBE_IN WLP_B1 WLN1 WWL1 WWL_B1 FBE1 VDD VSSA VSS row_driver
-XR2 ACT VSS VSS VSS BOOST FBE_IN WLP_B2 WLN2 WWL2 WWL_B2 FBE2 VDD VSSA VSS row_driver
-XR3 ACT VSS VSS VSS BOOST FBE_IN WLP_B3 WLN3 WWL3 WWL_B3 FBE3 VDD VSSA VSS row_driver
-XR4 ACT VSS VSS VSS BOOST FBE_IN WLP_B4 WLN4 WWL4 WWL_B4 FBE4 VDD VSSA VSS row_driver
-XR5 ACT VSS VSS VSS BOOST FBE_IN WLP_B5 WLN5 WWL5 WWL_B5 FBE5 VDD VSSA VSS row_driver
-XR6 ACT VSS VSS VSS BOOST FBE_IN WLP_B6 WLN6 WWL6 WWL_B6 FBE6 VDD VSSA VSS row_driver
-XR7 ACT VSS VSS VSS BOOST FBE_IN WLP_B7 WLN7 WWL7 WWL_B7 FBE7 VDD VSSA VSS row_driver
+XR0 ACT VSS VSS VSS BOOST FBE_IN WLP_B0 WLN0 WWL0 WWL_B0 FBE0 VDD VSSG VSS row_driver
+XR1 ACT VSS VSS VSS BOOST FBE_IN WLP_B1 WLN1 WWL1 WWL_B1 FBE1 VDD VSSG VSS row_driver
+XR2 ACT VSS VSS VSS BOOST FBE_IN WLP_B2 WLN2 WWL2 WWL_B2 FBE2 VDD VSSG VSS row_driver
+XR3 ACT VSS VSS VSS BOOST FBE_IN WLP_B3 WLN3 WWL3 WWL_B3 FBE3 VDD VSSG VSS row_driver
+XR4 ACT VSS VSS VSS BOOST FBE_IN WLP_B4 WLN4 WWL4 WWL_B4 FBE4 VDD VSSG VSS row_driver
+XR5 ACT VSS VSS VSS BOOST FBE_IN WLP_B5 WLN5 WWL5 WWL_B5 FBE5 VDD VSSG VSS row_driver
+XR6 ACT VSS VSS VSS BOOST FBE_IN WLP_B6 WLN6 WWL6 WWL_B6 FBE6 VDD VSSG VSS row_driver
+XR7 ACT VSS VSS VSS BOOST FBE_IN WLP_B7 WLN7 WWL7 WWL_B7 FBE7 VDD VSSG VSS row_driver
 XL0 WLP_B0 WLN0 WWL0 WWL_B0 FBE0 VDD VSS row_load
 XL1 WLP_B1 WLN1 WWL1 WWL_B1 FBE1 VDD VSS row_load
 XL2 WLP_B2 WLN2 WWL2 WWL_B2 FBE2 VDD VSS row_load
@@ -138,7 +141,7 @@ XB SRCH ACT D1 D0 VSS VDD VSS column_bench
 
 .control
 set num_threads=1
-save v(vdd) v(xa.eval) v(xb.eval)
+save v(vdd) v(xa.eval) v(xb.eval) v(xa.sl) v(xa.slb) v(xb.sl) v(xb.slb)
 + v(xa.mid0) v(xa.mid1) v(xa.mid2) v(xa.mid3) v(xa.mid4) v(xa.mid5) v(xa.mid6) v(xa.mid7)
 + v(xb.mid0) v(xb.mid1) v(xb.mid2) v(xb.mid3) v(xb.mid4) v(xb.mid5) v(xb.mid6) v(xb.mid7)
 + v(xa.xc0.x1) v(xa.xc1.x1) v(xa.xc2.x1) v(xa.xc3.x1) v(xa.xc4.x1) v(xa.xc5.x1) v(xa.xc6.x1) v(xa.xc7.x1)
@@ -147,64 +150,64 @@ save v(vdd) v(xa.eval) v(xb.eval)
 + v(xa.wlp_b0) v(xa.wlp_b1) v(xa.wlp_b2) v(xa.wlp_b3) v(xa.wlp_b4) v(xa.wlp_b5) v(xa.wlp_b6) v(xa.wlp_b7)
 tran 20p 18n
 
-* sample every level as EVAL starts to fall, before the drivers switch
+* sample every level as the search line starts to fall, where the cell's window ends
 let half = vecmax(v(vdd)) / 2
 let late = 0.95 * vecmax(v(vdd))
-meas tran a1_0 find v(xa.mid0) when v(xa.eval)=$&late fall=1
-meas tran a1_1 find v(xa.mid1) when v(xa.eval)=$&late fall=1
-meas tran a1_2 find v(xa.mid2) when v(xa.eval)=$&late fall=1
-meas tran a1_3 find v(xa.mid3) when v(xa.eval)=$&late fall=1
-meas tran a1_4 find v(xa.mid4) when v(xa.eval)=$&late fall=1
-meas tran a1_5 find v(xa.mid5) when v(xa.eval)=$&late fall=1
-meas tran a1_6 find v(xa.mid6) when v(xa.eval)=$&late fall=1
-meas tran a1_7 find v(xa.mid7) when v(xa.eval)=$&late fall=1
-meas tran a0_0 find v(xa.mid0) when v(xa.eval)=$&late fall=2
-meas tran a0_1 find v(xa.mid1) when v(xa.eval)=$&late fall=2
-meas tran a0_2 find v(xa.mid2) when v(xa.eval)=$&late fall=2
-meas tran a0_3 find v(xa.mid3) when v(xa.eval)=$&late fall=2
-meas tran a0_4 find v(xa.mid4) when v(xa.eval)=$&late fall=2
-meas tran a0_5 find v(xa.mid5) when v(xa.eval)=$&late fall=2
-meas tran a0_6 find v(xa.mid6) when v(xa.eval)=$&late fall=2
-meas tran a0_7 find v(xa.mid7) when v(xa.eval)=$&late fall=2
-meas tran b1_0 find v(xb.mid0) when v(xb.eval)=$&late fall=1
-meas tran b1_1 find v(xb.mid1) when v(xb.eval)=$&late fall=1
-meas tran b1_2 find v(xb.mid2) when v(xb.eval)=$&late fall=1
-meas tran b1_3 find v(xb.mid3) when v(xb.eval)=$&late fall=1
-meas tran b1_4 find v(xb.mid4) when v(xb.eval)=$&late fall=1
-meas tran b1_5 find v(xb.mid5) when v(xb.eval)=$&late fall=1
-meas tran b1_6 find v(xb.mid6) when v(xb.eval)=$&late fall=1
-meas tran b1_7 find v(xb.mid7) when v(xb.eval)=$&late fall=1
-meas tran b0_0 find v(xb.mid0) when v(xb.eval)=$&late fall=2
-meas tran b0_1 find v(xb.mid1) when v(xb.eval)=$&late fall=2
-meas tran b0_2 find v(xb.mid2) when v(xb.eval)=$&late fall=2
-meas tran b0_3 find v(xb.mid3) when v(xb.eval)=$&late fall=2
-meas tran b0_4 find v(xb.mid4) when v(xb.eval)=$&late fall=2
-meas tran b0_5 find v(xb.mid5) when v(xb.eval)=$&late fall=2
-meas tran b0_6 find v(xb.mid6) when v(xb.eval)=$&late fall=2
-meas tran b0_7 find v(xb.mid7) when v(xb.eval)=$&late fall=2
+meas tran a1_0 find v(xa.mid0) when v(xa.sl)=$&late fall=1
+meas tran a1_1 find v(xa.mid1) when v(xa.sl)=$&late fall=1
+meas tran a1_2 find v(xa.mid2) when v(xa.sl)=$&late fall=1
+meas tran a1_3 find v(xa.mid3) when v(xa.sl)=$&late fall=1
+meas tran a1_4 find v(xa.mid4) when v(xa.sl)=$&late fall=1
+meas tran a1_5 find v(xa.mid5) when v(xa.sl)=$&late fall=1
+meas tran a1_6 find v(xa.mid6) when v(xa.sl)=$&late fall=1
+meas tran a1_7 find v(xa.mid7) when v(xa.sl)=$&late fall=1
+meas tran a0_0 find v(xa.mid0) when v(xa.slb)=$&late fall=1
+meas tran a0_1 find v(xa.mid1) when v(xa.slb)=$&late fall=1
+meas tran a0_2 find v(xa.mid2) when v(xa.slb)=$&late fall=1
+meas tran a0_3 find v(xa.mid3) when v(xa.slb)=$&late fall=1
+meas tran a0_4 find v(xa.mid4) when v(xa.slb)=$&late fall=1
+meas tran a0_5 find v(xa.mid5) when v(xa.slb)=$&late fall=1
+meas tran a0_6 find v(xa.mid6) when v(xa.slb)=$&late fall=1
+meas tran a0_7 find v(xa.mid7) when v(xa.slb)=$&late fall=1
+meas tran b1_0 find v(xb.mid0) when v(xb.sl)=$&late fall=1
+meas tran b1_1 find v(xb.mid1) when v(xb.sl)=$&late fall=1
+meas tran b1_2 find v(xb.mid2) when v(xb.sl)=$&late fall=1
+meas tran b1_3 find v(xb.mid3) when v(xb.sl)=$&late fall=1
+meas tran b1_4 find v(xb.mid4) when v(xb.sl)=$&late fall=1
+meas tran b1_5 find v(xb.mid5) when v(xb.sl)=$&late fall=1
+meas tran b1_6 find v(xb.mid6) when v(xb.sl)=$&late fall=1
+meas tran b1_7 find v(xb.mid7) when v(xb.sl)=$&late fall=1
+meas tran b0_0 find v(xb.mid0) when v(xb.slb)=$&late fall=1
+meas tran b0_1 find v(xb.mid1) when v(xb.slb)=$&late fall=1
+meas tran b0_2 find v(xb.mid2) when v(xb.slb)=$&late fall=1
+meas tran b0_3 find v(xb.mid3) when v(xb.slb)=$&late fall=1
+meas tran b0_4 find v(xb.mid4) when v(xb.slb)=$&late fall=1
+meas tran b0_5 find v(xb.mid5) when v(xb.slb)=$&late fall=1
+meas tran b0_6 find v(xb.mid6) when v(xb.slb)=$&late fall=1
+meas tran b0_7 find v(xb.mid7) when v(xb.slb)=$&late fall=1
 
 * decisions at INV1's output
-meas tran x1_0 find v(xa.xc0.x1) when v(xa.eval)=$&late fall=1
-meas tran x1_1 find v(xa.xc1.x1) when v(xa.eval)=$&late fall=1
-meas tran x1_2 find v(xa.xc2.x1) when v(xa.eval)=$&late fall=1
-meas tran x1_3 find v(xa.xc3.x1) when v(xa.eval)=$&late fall=1
-meas tran x1_4 find v(xa.xc4.x1) when v(xa.eval)=$&late fall=1
-meas tran x1_5 find v(xa.xc5.x1) when v(xa.eval)=$&late fall=1
-meas tran x1_6 find v(xa.xc6.x1) when v(xa.eval)=$&late fall=1
-meas tran x1_7 find v(xa.xc7.x1) when v(xa.eval)=$&late fall=1
-meas tran x0_0 find v(xa.xc0.x1) when v(xa.eval)=$&late fall=2
-meas tran x0_1 find v(xa.xc1.x1) when v(xa.eval)=$&late fall=2
-meas tran x0_2 find v(xa.xc2.x1) when v(xa.eval)=$&late fall=2
-meas tran x0_3 find v(xa.xc3.x1) when v(xa.eval)=$&late fall=2
-meas tran x0_4 find v(xa.xc4.x1) when v(xa.eval)=$&late fall=2
-meas tran x0_5 find v(xa.xc5.x1) when v(xa.eval)=$&late fall=2
-meas tran x0_6 find v(xa.xc6.x1) when v(xa.eval)=$&late fall=2
-meas tran x0_7 find v(xa.xc7.x1) when v(xa.eval)=$&late fall=2
+meas tran x1_0 find v(xa.xc0.x1) when v(xa.sl)=$&late fall=1
+meas tran x1_1 find v(xa.xc1.x1) when v(xa.sl)=$&late fall=1
+meas tran x1_2 find v(xa.xc2.x1) when v(xa.sl)=$&late fall=1
+meas tran x1_3 find v(xa.xc3.x1) when v(xa.sl)=$&late fall=1
+meas tran x1_4 find v(xa.xc4.x1) when v(xa.sl)=$&late fall=1
+meas tran x1_5 find v(xa.xc5.x1) when v(xa.sl)=$&late fall=1
+meas tran x1_6 find v(xa.xc6.x1) when v(xa.sl)=$&late fall=1
+meas tran x1_7 find v(xa.xc7.x1) when v(xa.sl)=$&late fall=1
+meas tran x0_0 find v(xa.xc0.x1) when v(xa.slb)=$&late fall=1
+meas tran x0_1 find v(xa.xc1.x1) when v(xa.slb)=$&late fall=1
+meas tran x0_2 find v(xa.xc2.x1) when v(xa.slb)=$&late fall=1
+meas tran x0_3 find v(xa.xc3.x1) when v(xa.slb)=$&late fall=1
+meas tran x0_4 find v(xa.xc4.x1) when v(xa.slb)=$&late fall=1
+meas tran x0_5 find v(xa.xc5.x1) when v(xa.slb)=$&late fall=1
+meas tran x0_6 find v(xa.xc6.x1) when v(xa.slb)=$&late fall=1
+meas tran x0_7 find v(xa.xc7.x1) when v(xa.slb)=$&late fall=1
 
 * window and drops
 meas tran window_ns trig v(xa.eval) val=$&half rise=1 targ v(xa.eval) val=$&half fall=1
-meas tran sl_high find v(xa.sl) when v(xa.eval)=$&late fall=1
-meas tran slb_low find v(xa.slb) when v(xa.eval)=$&late fall=1
+meas tran sl_high find v(xa.sl) when v(xa.sl)=$&late fall=1
+meas tran slb_low find v(xa.slb) when v(xa.sl)=$&late fall=1
 meas tran vssa_peak max v(xa.vssa)
 
 * largest gate-source voltage of the select transistors

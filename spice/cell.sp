@@ -3,10 +3,10 @@
 
 * select pair
 * T1 in its own n-well VF, the only body the feedback can move
-* 4u balances the strong and weak divider levels around one INV1 trip point
-XT1 B1T WLP_B SL VF sg13_lv_pmos w=4u l=0.13u ng=2
-* 6u lifts the weak-polarity miss level, where T2 is a source follower
-XT2 B2T WLN SLB VSS sg13_lv_nmos w=6u l=0.13u ng=3
+* 2u lowers the strong-polarity levels onto the weak ones around one INV1 trip point
+XT1 B1T WLP_B SL VF sg13_lv_pmos w=2u l=0.13u
+* 8u lifts the weak-polarity levels, where T2 is a source follower
+XT2 B2T WLN SLB VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * write access to the middle node
 * clear passes 150 uA through the gate with MID near a rail
@@ -14,8 +14,8 @@ XTGN MID WWL WBL VSS sg13_lv_nmos w=1u l=0.13u
 XTGP MID WWL_B WBL VDD sg13_lv_pmos w=2u l=0.13u
 
 * buffer
-* INV1 trip near 0.56 VDD, between the don't-care and miss levels
-XI1P X1 MID VDD VDD sg13_lv_pmos w=3u l=0.13u
+* INV1 trip near 0.54 VDD, between the don't-care and miss levels of both polarities
+XI1P X1 MID VDD VDD sg13_lv_pmos w=2u l=0.13u
 XI1N X1 MID VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
 XI2P Y X1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI2N Y X1 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
