@@ -1,7 +1,8 @@
 NVTCAM cell testbench
-* One column of eight cells with their MTJs, the column driver, eight row drivers, the timing
-* block and a one-seventeenth slice of the footer, so each cell sees the drops of a full-array
-* search with every key bit 1. Column A runs with feedback, column B holds VF at its start value.
+* One column of eight cells with their MTJs, the column driver, a row driver, the timing block and
+* a one-seventeenth slice of the footer, so each cell sees the drops of a full-array search with
+* every key bit 1. Column A runs with feedback, column B holds VF at its start value. Two searches
+* (key 1, then key 0) run over the stored values 0 1 X 0 1 X 1 0.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -37,54 +38,42 @@ RD1 D1_S D1 300
 RD0 D0_S D0 300
 RACT ACT_S ACT 300
 
-.subckt column_bench SRCH ACT D1 D0 FBE_EN VDD VSS
+.subckt column_bench SRCH ACT D1 D0 VDD VSS
 * window timing, loaded as in the core
 * Timing and row drivers serve the whole array, so their current returns through a full
-* footer of its own and only the column's share passes the slice below.
-XT SRCH PRE_B EVAL BOOST FBE_TIMED VDD VSSG VSS timing
-XAND FBE_IN FBE_TIMED FBE_EN VDD VSSG VSS fbe_gate
+* footer of its own and only each column's share passes its slice.
+XT SRCH PRE_B EVAL BOOST FBE_IN VDD VSSG VSS timing
 XFG VSSG VDD VSS VSS sg13_hv_nmos w={footer_w} l=0.45u ng=300
-XWE EVAL VSS cparasitic c=250f
+XWE EVAL VSS cparasitic c=230f
 XWB BOOST VSS cparasitic c=140f
 XWF FBE_IN VSS cparasitic c=140f
 XWP PRE_B VSS cparasitic c=20f
 
-* column driver
+* In a search every row is driven alike, so one row driver serves the word lines of both
+* columns' eight cells, which with one more cell of load make up the 17 cells of a row.
+XR0 ACT VSS VSS VSS BOOST FBE_IN WLP_B WLN WWL WWL_B FBE VDD VSSG VSS row_driver
+XL0 WLP_B WLN WWL WWL_B FBE VDD VSS row_load
+
+* column A with feedback, column B with FBE held low
+XA EVAL PRE_B D1 D0 WLP_B WLN WWL WWL_B FBE VDD VSS column
+XB EVAL PRE_B D1 D0 WLP_B WLN WWL WWL_B VSS VDD VSS column
+.ends column_bench
+
+* one column: driver, footer slice, eight cells with their MTJs and match-line sense
+.subckt column EVAL PRE_B D1 D0 WLP_B WLN WWL WWL_B FBE VDD VSS
 XD EVAL VSS VSS D1 D0 SL SLB WBL VDD VSSA VSS column_driver
 XWSL SL VSS cparasitic c=10f
 XWSLB SLB VSS cparasitic c=10f
 XWWBL WBL VSS cparasitic c=10f
-
-* footer slice
 XF VSSA VDD VSS VSS sg13_hv_nmos w={footer_w/17} l=0.45u ng=20
-
-* eight rows
-XR0 ACT VSS VSS VSS BOOST FBE_IN WLP_B0 WLN0 WWL0 WWL_B0 FBE0 VDD VSSG VSS row_driver
-XR1 ACT VSS VSS VSS BOOST FBE_IN WLP_B1 WLN1 WWL1 WWL_B1 FBE1 VDD VSSG VSS row_driver
-XR2 ACT VSS VSS VSS BOOST FBE_IN WLP_B2 WLN2 WWL2 WWL_B2 FBE2 VDD VSSG VSS row_driver
-XR3 ACT VSS VSS VSS BOOST FBE_IN WLP_B3 WLN3 WWL3 WWL_B3 FBE3 VDD VSSG VSS row_driver
-XR4 ACT VSS VSS VSS BOOST FBE_IN WLP_B4 WLN4 WWL4 WWL_B4 FBE4 VDD VSSG VSS row_driver
-XR5 ACT VSS VSS VSS BOOST FBE_IN WLP_B5 WLN5 WWL5 WWL_B5 FBE5 VDD VSSG VSS row_driver
-XR6 ACT VSS VSS VSS BOOST FBE_IN WLP_B6 WLN6 WWL6 WWL_B6 FBE6 VDD VSSG VSS row_driver
-XR7 ACT VSS VSS VSS BOOST FBE_IN WLP_B7 WLN7 WWL7 WWL_B7 FBE7 VDD VSSG VSS row_driver
-XL0 WLP_B0 WLN0 WWL0 WWL_B0 FBE0 VDD VSS row_load
-XL1 WLP_B1 WLN1 WWL1 WWL_B1 FBE1 VDD VSS row_load
-XL2 WLP_B2 WLN2 WWL2 WWL_B2 FBE2 VDD VSS row_load
-XL3 WLP_B3 WLN3 WWL3 WWL_B3 FBE3 VDD VSS row_load
-XL4 WLP_B4 WLN4 WWL4 WWL_B4 FBE4 VDD VSS row_load
-XL5 WLP_B5 WLN5 WWL5 WWL_B5 FBE5 VDD VSS row_load
-XL6 WLP_B6 WLN6 WWL6 WWL_B6 FBE6 VDD VSS row_load
-XL7 WLP_B7 WLN7 WWL7 WWL_B7 FBE7 VDD VSS row_load
-
-* cells with their MTJs and match-line sense
-XC0 SL SLB WBL WLP_B0 WLN0 WWL0 WWL_B0 FBE0 ML0 B1T0 MID0 B2T0 VDD VSSA VSS cell
-XC1 SL SLB WBL WLP_B1 WLN1 WWL1 WWL_B1 FBE1 ML1 B1T1 MID1 B2T1 VDD VSSA VSS cell
-XC2 SL SLB WBL WLP_B2 WLN2 WWL2 WWL_B2 FBE2 ML2 B1T2 MID2 B2T2 VDD VSSA VSS cell
-XC3 SL SLB WBL WLP_B3 WLN3 WWL3 WWL_B3 FBE3 ML3 B1T3 MID3 B2T3 VDD VSSA VSS cell
-XC4 SL SLB WBL WLP_B4 WLN4 WWL4 WWL_B4 FBE4 ML4 B1T4 MID4 B2T4 VDD VSSA VSS cell
-XC5 SL SLB WBL WLP_B5 WLN5 WWL5 WWL_B5 FBE5 ML5 B1T5 MID5 B2T5 VDD VSSA VSS cell
-XC6 SL SLB WBL WLP_B6 WLN6 WWL6 WWL_B6 FBE6 ML6 B1T6 MID6 B2T6 VDD VSSA VSS cell
-XC7 SL SLB WBL WLP_B7 WLN7 WWL7 WWL_B7 FBE7 ML7 B1T7 MID7 B2T7 VDD VSSA VSS cell
+XC0 SL SLB WBL WLP_B WLN WWL WWL_B FBE ML0 B1T0 MID0 B2T0 VDD VSSA VSS cell
+XC1 SL SLB WBL WLP_B WLN WWL WWL_B FBE ML1 B1T1 MID1 B2T1 VDD VSSA VSS cell
+XC2 SL SLB WBL WLP_B WLN WWL WWL_B FBE ML2 B1T2 MID2 B2T2 VDD VSSA VSS cell
+XC3 SL SLB WBL WLP_B WLN WWL WWL_B FBE ML3 B1T3 MID3 B2T3 VDD VSSA VSS cell
+XC4 SL SLB WBL WLP_B WLN WWL WWL_B FBE ML4 B1T4 MID4 B2T4 VDD VSSA VSS cell
+XC5 SL SLB WBL WLP_B WLN WWL WWL_B FBE ML5 B1T5 MID5 B2T5 VDD VSSA VSS cell
+XC6 SL SLB WBL WLP_B WLN WWL WWL_B FBE ML6 B1T6 MID6 B2T6 VDD VSSA VSS cell
+XC7 SL SLB WBL WLP_B WLN WWL WWL_B FBE ML7 B1T7 MID7 B2T7 VDD VSSA VSS cell
 N10 B1T0 MID0 mtj_bench start_high={b1_0}
 N20 MID0 B2T0 mtj_bench start_high={b2_0}
 N11 B1T1 MID1 mtj_bench start_high={b1_1}
@@ -109,16 +98,16 @@ XS4 ML4 PRE_B MISS4 VDD VSSA VSS match_sense
 XS5 ML5 PRE_B MISS5 VDD VSSA VSS match_sense
 XS6 ML6 PRE_B MISS6 VDD VSSA VSS match_sense
 XS7 ML7 PRE_B MISS7 VDD VSSA VSS match_sense
-.ends column_bench
+.ends column
 
-* gate loads of the other sixteen cells on each row line, and the row wires
+* gate loads of the seventeenth cell of the row, and the row wires
 .subckt row_load WLP_B WLN WWL WWL_B FBE VDD VSS
-XT1 VDD WLP_B VDD VDD sg13_lv_pmos w=64u l=0.13u ng=32
-XT2 VSS WLN VSS VSS sg13_lv_nmos w=96u l=0.13u ng=48
-XTGN VSS WWL VSS VSS sg13_lv_nmos w=16u l=0.13u ng=16
-XTGP VDD WWL_B VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16
-XFN VSS FBE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=16
-XFP VDD FBE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=16
+XT1 VDD WLP_B VDD VDD sg13_lv_pmos w=2u l=0.13u
+XT2 VSS WLN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XTGN VSS WWL VSS VSS sg13_lv_nmos w=1u l=0.13u
+XTGP VDD WWL_B VDD VDD sg13_lv_pmos w=2u l=0.13u
+XFN VSS FBE VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=9
+XFP VDD FBE VDD VDD sg13_lv_pmos w=4.5u l=0.13u ng=9
 XW1 WLP_B VSS cparasitic c=17f
 XW2 WLN VSS cparasitic c=17f
 XW3 WWL VSS cparasitic c=17f
@@ -126,95 +115,89 @@ XW4 WWL_B VSS cparasitic c=17f
 XW5 FBE VSS cparasitic c=17f
 .ends row_load
 
-* feedback enable, AND of the timed enable and the bench's choice
-.subckt fbe_gate Y A B VDD VSSA VSS
-XP1 N A VDD VDD sg13_lv_pmos w=1u l=0.13u
-XP2 N B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN1 N A M VSS sg13_lv_nmos w=1u l=0.13u
-XN2 M B VSSA VSS sg13_lv_nmos w=1u l=0.13u
-XP3 Y N VDD VDD sg13_lv_pmos w=2u l=0.13u
-XN3 Y N VSSA VSS sg13_lv_nmos w=1u l=0.13u
-.ends fbe_gate
 
-XA SRCH ACT D1 D0 VDD VDD VSS column_bench
-XB SRCH ACT D1 D0 VSS VDD VSS column_bench
+XBENCH SRCH ACT D1 D0 VDD VSS column_bench
 
 .control
 set num_threads=1
-save v(vdd) v(xa.eval) v(xb.eval) v(xa.sl) v(xa.slb) v(xb.sl) v(xb.slb)
-+ v(xa.mid0) v(xa.mid1) v(xa.mid2) v(xa.mid3) v(xa.mid4) v(xa.mid5) v(xa.mid6) v(xa.mid7)
-+ v(xb.mid0) v(xb.mid1) v(xb.mid2) v(xb.mid3) v(xb.mid4) v(xb.mid5) v(xb.mid6) v(xb.mid7)
-+ v(xa.xc0.x1) v(xa.xc1.x1) v(xa.xc2.x1) v(xa.xc3.x1) v(xa.xc4.x1) v(xa.xc5.x1) v(xa.xc6.x1) v(xa.xc7.x1)
-+ v(xa.sl) v(xa.slb) v(xa.vssa)
-+ v(xa.wln0) v(xa.wln1) v(xa.wln2) v(xa.wln3) v(xa.wln4) v(xa.wln5) v(xa.wln6) v(xa.wln7)
-+ v(xa.wlp_b0) v(xa.wlp_b1) v(xa.wlp_b2) v(xa.wlp_b3) v(xa.wlp_b4) v(xa.wlp_b5) v(xa.wlp_b6) v(xa.wlp_b7)
+save v(vdd) v(xbench.eval) v(xbench.eval) v(xbench.xa.sl) v(xbench.xa.slb) v(xbench.xb.sl) v(xbench.xb.slb)
++ v(xbench.xa.mid0) v(xbench.xa.mid1) v(xbench.xa.mid2) v(xbench.xa.mid3) v(xbench.xa.mid4) v(xbench.xa.mid5) v(xbench.xa.mid6) v(xbench.xa.mid7)
++ v(xbench.xb.mid0) v(xbench.xb.mid1) v(xbench.xb.mid2) v(xbench.xb.mid3) v(xbench.xb.mid4) v(xbench.xb.mid5) v(xbench.xb.mid6) v(xbench.xb.mid7)
++ v(xbench.xa.xc0.x1) v(xbench.xa.xc1.x1) v(xbench.xa.xc2.x1) v(xbench.xa.xc3.x1) v(xbench.xa.xc4.x1) v(xbench.xa.xc5.x1) v(xbench.xa.xc6.x1) v(xbench.xa.xc7.x1)
++ v(xbench.xa.sl) v(xbench.xa.slb) v(xbench.xa.vssa)
++ v(xbench.wln) v(xbench.wlp_b)
 tran 20p 18n
 
 * sample every level as the search line starts to fall, where the cell's window ends
-let half = vecmax(v(vdd)) / 2
-let late = 0.95 * vecmax(v(vdd))
-meas tran a1_0 find v(xa.mid0) when v(xa.sl)=$&late fall=1
-meas tran a1_1 find v(xa.mid1) when v(xa.sl)=$&late fall=1
-meas tran a1_2 find v(xa.mid2) when v(xa.sl)=$&late fall=1
-meas tran a1_3 find v(xa.mid3) when v(xa.sl)=$&late fall=1
-meas tran a1_4 find v(xa.mid4) when v(xa.sl)=$&late fall=1
-meas tran a1_5 find v(xa.mid5) when v(xa.sl)=$&late fall=1
-meas tran a1_6 find v(xa.mid6) when v(xa.sl)=$&late fall=1
-meas tran a1_7 find v(xa.mid7) when v(xa.sl)=$&late fall=1
-meas tran a0_0 find v(xa.mid0) when v(xa.slb)=$&late fall=1
-meas tran a0_1 find v(xa.mid1) when v(xa.slb)=$&late fall=1
-meas tran a0_2 find v(xa.mid2) when v(xa.slb)=$&late fall=1
-meas tran a0_3 find v(xa.mid3) when v(xa.slb)=$&late fall=1
-meas tran a0_4 find v(xa.mid4) when v(xa.slb)=$&late fall=1
-meas tran a0_5 find v(xa.mid5) when v(xa.slb)=$&late fall=1
-meas tran a0_6 find v(xa.mid6) when v(xa.slb)=$&late fall=1
-meas tran a0_7 find v(xa.mid7) when v(xa.slb)=$&late fall=1
-meas tran b1_0 find v(xb.mid0) when v(xb.sl)=$&late fall=1
-meas tran b1_1 find v(xb.mid1) when v(xb.sl)=$&late fall=1
-meas tran b1_2 find v(xb.mid2) when v(xb.sl)=$&late fall=1
-meas tran b1_3 find v(xb.mid3) when v(xb.sl)=$&late fall=1
-meas tran b1_4 find v(xb.mid4) when v(xb.sl)=$&late fall=1
-meas tran b1_5 find v(xb.mid5) when v(xb.sl)=$&late fall=1
-meas tran b1_6 find v(xb.mid6) when v(xb.sl)=$&late fall=1
-meas tran b1_7 find v(xb.mid7) when v(xb.sl)=$&late fall=1
-meas tran b0_0 find v(xb.mid0) when v(xb.slb)=$&late fall=1
-meas tran b0_1 find v(xb.mid1) when v(xb.slb)=$&late fall=1
-meas tran b0_2 find v(xb.mid2) when v(xb.slb)=$&late fall=1
-meas tran b0_3 find v(xb.mid3) when v(xb.slb)=$&late fall=1
-meas tran b0_4 find v(xb.mid4) when v(xb.slb)=$&late fall=1
-meas tran b0_5 find v(xb.mid5) when v(xb.slb)=$&late fall=1
-meas tran b0_6 find v(xb.mid6) when v(xb.slb)=$&late fall=1
-meas tran b0_7 find v(xb.mid7) when v(xb.slb)=$&late fall=1
+let supply = vecmax(v(vdd))
+let half = supply / 2
+let late = 0.95 * supply
+meas tran a1_0 find v(xbench.xa.mid0) when v(xbench.xa.sl)=$&late fall=1
+meas tran a1_1 find v(xbench.xa.mid1) when v(xbench.xa.sl)=$&late fall=1
+meas tran a1_2 find v(xbench.xa.mid2) when v(xbench.xa.sl)=$&late fall=1
+meas tran a1_3 find v(xbench.xa.mid3) when v(xbench.xa.sl)=$&late fall=1
+meas tran a1_4 find v(xbench.xa.mid4) when v(xbench.xa.sl)=$&late fall=1
+meas tran a1_5 find v(xbench.xa.mid5) when v(xbench.xa.sl)=$&late fall=1
+meas tran a1_6 find v(xbench.xa.mid6) when v(xbench.xa.sl)=$&late fall=1
+meas tran a1_7 find v(xbench.xa.mid7) when v(xbench.xa.sl)=$&late fall=1
+meas tran a0_0 find v(xbench.xa.mid0) when v(xbench.xa.slb)=$&late fall=1
+meas tran a0_1 find v(xbench.xa.mid1) when v(xbench.xa.slb)=$&late fall=1
+meas tran a0_2 find v(xbench.xa.mid2) when v(xbench.xa.slb)=$&late fall=1
+meas tran a0_3 find v(xbench.xa.mid3) when v(xbench.xa.slb)=$&late fall=1
+meas tran a0_4 find v(xbench.xa.mid4) when v(xbench.xa.slb)=$&late fall=1
+meas tran a0_5 find v(xbench.xa.mid5) when v(xbench.xa.slb)=$&late fall=1
+meas tran a0_6 find v(xbench.xa.mid6) when v(xbench.xa.slb)=$&late fall=1
+meas tran a0_7 find v(xbench.xa.mid7) when v(xbench.xa.slb)=$&late fall=1
+meas tran b1_0 find v(xbench.xb.mid0) when v(xbench.xb.sl)=$&late fall=1
+meas tran b1_1 find v(xbench.xb.mid1) when v(xbench.xb.sl)=$&late fall=1
+meas tran b1_2 find v(xbench.xb.mid2) when v(xbench.xb.sl)=$&late fall=1
+meas tran b1_3 find v(xbench.xb.mid3) when v(xbench.xb.sl)=$&late fall=1
+meas tran b1_4 find v(xbench.xb.mid4) when v(xbench.xb.sl)=$&late fall=1
+meas tran b1_5 find v(xbench.xb.mid5) when v(xbench.xb.sl)=$&late fall=1
+meas tran b1_6 find v(xbench.xb.mid6) when v(xbench.xb.sl)=$&late fall=1
+meas tran b1_7 find v(xbench.xb.mid7) when v(xbench.xb.sl)=$&late fall=1
+meas tran b0_0 find v(xbench.xb.mid0) when v(xbench.xb.slb)=$&late fall=1
+meas tran b0_1 find v(xbench.xb.mid1) when v(xbench.xb.slb)=$&late fall=1
+meas tran b0_2 find v(xbench.xb.mid2) when v(xbench.xb.slb)=$&late fall=1
+meas tran b0_3 find v(xbench.xb.mid3) when v(xbench.xb.slb)=$&late fall=1
+meas tran b0_4 find v(xbench.xb.mid4) when v(xbench.xb.slb)=$&late fall=1
+meas tran b0_5 find v(xbench.xb.mid5) when v(xbench.xb.slb)=$&late fall=1
+meas tran b0_6 find v(xbench.xb.mid6) when v(xbench.xb.slb)=$&late fall=1
+meas tran b0_7 find v(xbench.xb.mid7) when v(xbench.xb.slb)=$&late fall=1
 
 * decisions at INV1's output
-meas tran x1_0 find v(xa.xc0.x1) when v(xa.sl)=$&late fall=1
-meas tran x1_1 find v(xa.xc1.x1) when v(xa.sl)=$&late fall=1
-meas tran x1_2 find v(xa.xc2.x1) when v(xa.sl)=$&late fall=1
-meas tran x1_3 find v(xa.xc3.x1) when v(xa.sl)=$&late fall=1
-meas tran x1_4 find v(xa.xc4.x1) when v(xa.sl)=$&late fall=1
-meas tran x1_5 find v(xa.xc5.x1) when v(xa.sl)=$&late fall=1
-meas tran x1_6 find v(xa.xc6.x1) when v(xa.sl)=$&late fall=1
-meas tran x1_7 find v(xa.xc7.x1) when v(xa.sl)=$&late fall=1
-meas tran x0_0 find v(xa.xc0.x1) when v(xa.slb)=$&late fall=1
-meas tran x0_1 find v(xa.xc1.x1) when v(xa.slb)=$&late fall=1
-meas tran x0_2 find v(xa.xc2.x1) when v(xa.slb)=$&late fall=1
-meas tran x0_3 find v(xa.xc3.x1) when v(xa.slb)=$&late fall=1
-meas tran x0_4 find v(xa.xc4.x1) when v(xa.slb)=$&late fall=1
-meas tran x0_5 find v(xa.xc5.x1) when v(xa.slb)=$&late fall=1
-meas tran x0_6 find v(xa.xc6.x1) when v(xa.slb)=$&late fall=1
-meas tran x0_7 find v(xa.xc7.x1) when v(xa.slb)=$&late fall=1
+meas tran x1_0 find v(xbench.xa.xc0.x1) when v(xbench.xa.sl)=$&late fall=1
+meas tran x1_1 find v(xbench.xa.xc1.x1) when v(xbench.xa.sl)=$&late fall=1
+meas tran x1_2 find v(xbench.xa.xc2.x1) when v(xbench.xa.sl)=$&late fall=1
+meas tran x1_3 find v(xbench.xa.xc3.x1) when v(xbench.xa.sl)=$&late fall=1
+meas tran x1_4 find v(xbench.xa.xc4.x1) when v(xbench.xa.sl)=$&late fall=1
+meas tran x1_5 find v(xbench.xa.xc5.x1) when v(xbench.xa.sl)=$&late fall=1
+meas tran x1_6 find v(xbench.xa.xc6.x1) when v(xbench.xa.sl)=$&late fall=1
+meas tran x1_7 find v(xbench.xa.xc7.x1) when v(xbench.xa.sl)=$&late fall=1
+meas tran x0_0 find v(xbench.xa.xc0.x1) when v(xbench.xa.slb)=$&late fall=1
+meas tran x0_1 find v(xbench.xa.xc1.x1) when v(xbench.xa.slb)=$&late fall=1
+meas tran x0_2 find v(xbench.xa.xc2.x1) when v(xbench.xa.slb)=$&late fall=1
+meas tran x0_3 find v(xbench.xa.xc3.x1) when v(xbench.xa.slb)=$&late fall=1
+meas tran x0_4 find v(xbench.xa.xc4.x1) when v(xbench.xa.slb)=$&late fall=1
+meas tran x0_5 find v(xbench.xa.xc5.x1) when v(xbench.xa.slb)=$&late fall=1
+meas tran x0_6 find v(xbench.xa.xc6.x1) when v(xbench.xa.slb)=$&late fall=1
+meas tran x0_7 find v(xbench.xa.xc7.x1) when v(xbench.xa.slb)=$&late fall=1
 
 * window and drops
-meas tran window_ns trig v(xa.eval) val=$&half rise=1 targ v(xa.eval) val=$&half fall=1
-meas tran sl_high find v(xa.sl) when v(xa.sl)=$&late fall=1
-meas tran slb_low find v(xa.slb) when v(xa.sl)=$&late fall=1
-meas tran vssa_peak max v(xa.vssa)
+meas tran window_ns trig v(xbench.eval) val=$&half rise=1 targ v(xbench.eval) val=$&half fall=1
+meas tran sl_high find v(xbench.xa.sl) when v(xbench.eval)=$&late fall=1
+meas tran slb_low find v(xbench.xa.slb) when v(xbench.eval)=$&late fall=1
+meas tran vssa_peak max v(xbench.xa.vssa)
 
 * largest gate-source voltage of the select transistors
-let vgs_t2 = vecmax(v(xa.wln0)) - 0
-let vgs_t1 = vecmax(v(xa.sl) - v(xa.wlp_b0))
-meas tran wln_top max v(xa.wln0)
-meas tran wlp_bottom min v(xa.wlp_b0)
+let vgs_t2 = v(xbench.wln) - v(xbench.xa.slb)
+let vgs_t1 = v(xbench.xa.sl) - v(xbench.wlp_b)
+meas tran stress_t2 max vgs_t2
+meas tran stress_t1 max vgs_t1
+compose stress values $&stress_t2 $&stress_t1
+let gate_stress_v = vecmax(stress)
+meas tran wln_top max v(xbench.wln)
+meas tran wlp_bottom min v(xbench.wlp_b)
 
 * levels by polarity, key 1 then key 0; rows hold 0 1 X 0 1 X 1 0
 compose miss1 values $&a1_0 $&a1_3 $&a1_7
@@ -240,11 +223,11 @@ compose xmiss values $&x1_0 $&x1_3 $&x1_7 $&x0_1 $&x0_4 $&x0_6
 compose xmatch values $&x1_1 $&x1_2 $&x1_4 $&x1_5 $&x1_6 $&x0_0 $&x0_2 $&x0_3 $&x0_5 $&x0_7
 let decision_errors = mean(xmiss gt half) * length(xmiss) + mean(xmatch lt half) * length(xmatch)
 
-let sl_drop_mv = 1000 * (vdd - sl_high)
+let sl_drop_mv = 1000 * (supply - sl_high)
 let slb_rise_mv = 1000 * slb_low
 let vssa_peak_mv = 1000 * vssa_peak
 let window = window_ns * 1e9
 print margin_mv margin_key1_mv margin_key0_mv margin_nofb_mv margin_nofb_key0_mv decision_errors
-print window sl_drop_mv slb_rise_mv vssa_peak_mv wln_top wlp_bottom vgs_t1 vgs_t2
+print window sl_drop_mv slb_rise_mv vssa_peak_mv wln_top wlp_bottom gate_stress_v
 .endc
 .end
