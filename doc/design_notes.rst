@@ -31,6 +31,32 @@ Weak-polarity levels with one trip point
    narrowed to 4 um and T2 widened to 6 um, which lowers the strong levels and raises the weak
    miss level. The combined margin with ideal boosted gates rose to 165 mV at tt.
 
+Row driver
+----------
+
+Floating word lines pick up the search-line edges
+   The first row driver boosted WLN and WLP_B by a capacitive kick on a line that was left
+   floating for the window. In a key-0 search every column's SLB rises while WLN floats, and T2's
+   channel couples that edge into the line. With 16 columns in key 0 WLN reached 2.1 to 2.2 V at
+   tt, and the weak-polarity levels rose until every cell read a miss. A stronger clamp one
+   threshold above VDD held WLN only to 2.0 V. Delaying the kick until the search lines have
+   switched lets the pull-up take the coupled charge, which brought WLN to 1.84 V, but the falling
+   SL edge at the end of a key-1 window still takes WLP_B to -0.70 V. The boost depends on the key,
+   so the word lines must stay driven through the window, from boosted rails that are shared by
+   the rows and stiff against the coupled charge. This is not built yet.
+
+Clamp one threshold above VDD
+   A diode-connected PMOS from WLN to VDD limits the line to VDD plus one threshold, which grows
+   with the supply. At ss, 1.32 V and -40 C the cell bench measured 1.87 V of gate-source voltage
+   on T2, over the 1.65 V limit.
+
+Cell bench with one column of row drivers
+   The first cell bench gave each of its eight rows a row driver, so the timing block and eight
+   full-size row drivers returned their current through the one-seventeenth footer slice. The
+   virtual ground rose by 110 mV and a run took two minutes. In a search every row is driven
+   alike, so one row driver now serves both columns' cells with a seventeenth cell of load, and
+   the timing block and row driver return through a full footer of their own. A run takes 17 s.
+
 Testbenches
 -----------
 
