@@ -20,7 +20,7 @@ module mtj(p, n);
     real push_up, push_down, tau_state, hold;
 
     analog begin
-        tau_state = 20e-12;
+        tau_state = 100e-12;
 
         // pin the flip node in the operating point, where the cubic has a middle root
         hold = (analysis("static") || $abstime <= 0.0) ? 1e3 : 0.0;
@@ -48,8 +48,8 @@ module mtj(p, n);
         I(tdn) <+ t_switch * ddt(V(tdn)) - gate_down + (1.0 - gate_down) * V(tdn) * t_switch / t_decay;
 
         // bistable state, pushed over once a timer reaches one
-        push_up = 0.5 * (1.0 + tanh((V(tup) - 1.0) / 0.01));
-        push_down = 0.5 * (1.0 + tanh((V(tdn) - 1.0) / 0.01));
+        push_up = 0.5 * (1.0 + tanh((V(tup) - 1.0) / 0.03));
+        push_down = 0.5 * (1.0 + tanh((V(tdn) - 1.0) / 0.03));
         if (start_high == 1) begin
             I(x) <+ ddt(V(x)) * tau_state
                 + 20.0 * V(x) * (V(x) - 0.5) * (V(x) - 1.0) + hold * V(x)
