@@ -61,8 +61,8 @@ XN1 GN_B ON VDD VDD sg13_lv_pmos w=1u l=0.13u
 XN2 GN_B KICK_B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XN3 GN_B ON GN1 VSS sg13_lv_nmos w=1u l=0.13u
 XN4 GN1 KICK_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
-* 0.6 kOhm pull-up charges 290 fF of line in 0.5 ns
-XNU WLN GN_B VDD VDD sg13_hv_pmos w=30u l=0.45u ng=6
+* 50 Ohm pull-up holds WLN at VDD while 16 T2 channels couple in the SLB edge
+XNU WLN GN_B VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
 XND WLN ON_B VSSA VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XNK1 PN KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNK2 PN KICK VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
