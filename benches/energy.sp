@@ -100,6 +100,7 @@ set num_threads=1
 save i(vdd) v(vdd) v(xcore.eval) v(match0) v(good)
 tran 100p 650n
 let supply = -v(vdd) * i(vdd)
+let half = vecmax(v(vdd)) / 2
 
 * one search cycle, SRCH high and the precharge cycle after it
 meas tran search_j integ supply from=349n to=369n
