@@ -108,9 +108,10 @@ Second review
      - A clamp one threshold above VDD gives about 1.86 V of gate-source voltage on slow silicon
        at 1.32 V and -40 C, a crossing that no sign-off corner runs.
      - A
-     - The boost is limited in absolute terms, so it shrinks as VDD rises.
-     - Project row ``gate_stress`` on the ``cell`` bench, including slow silicon at 1.32 V and
-       -40 C.
+     - Open. The boost must be limited in absolute terms, so that it shrinks as VDD rises. The
+       first row driver still clamps one threshold above VDD.
+     - Project row ``gate_stress`` on the ``cell`` bench at ss and ff, 1.32 V, both temperature
+       ends. It fails (1.73 V at ff, 105 C by hand) and stands on the pending list.
    * - S3
      - A supply dip that blocks one write pulse and recovers before the next lets the controller
        finish the write, so the word becomes valid with all data don't-care.
@@ -118,14 +119,16 @@ Second review
      - The controller aborts a command on any GOOD loss, issues no further pulse and answers with
        an error, for searches too.
      - Controller testbench (GOOD lost after pulse 2, a 2 ns glitch before the set-valid pulse).
-       ``powercycle`` bench dips VDD during one pulse.
+       ``powercycle`` bench dips VDD during one pulse, but it does not finish yet.
    * - S4
      - Controller flip-flops power up in random states, and with the clock stopped a stray SET
        can persist for microseconds.
      - A
      - Core input RST blocks SET, CLR, SRCH and ACT. The power-on reset holds RST and the
        controller's reset until GOOD is high.
-     - ``powercycle`` bench asserts the power-on reset from VDD.
+     - ``powercycle`` bench asserts the power-on reset from VDD, but it does not finish yet. The
+       controller runs in d_cosim without a supply, so its flip-flops cannot power up in random
+       states there.
    * - S5
      - The standby and power rows leave out the controller, which is never gated.
      - A
@@ -136,4 +139,6 @@ Second review
        still passes.
      - A
      - The cell bench checks every cell's decision at INV1's output in both polarities.
-     - Project row ``cell_decisions`` on the ``cell`` bench, 30 mismatch samples.
+     - Project row ``cell_decisions`` on the ``cell`` bench, 30 mismatch samples at both
+       temperature ends of every corner. It fails at ss, sf and ff and stands on the pending
+       list.
