@@ -207,7 +207,9 @@ def control(words, index, new, node=state_node, probes=None, stop=STOP_TIME):
     new_vector = vector(new_flags, index)
     lines = [".control", "set num_threads=1", saves(index, node, probes), "stop when v(done) gt 0.6"]
     lines += ["* XSPICE lowers trtol to 1 for the whole circuit; the default 7 halves the run time",
-              "set xtrtol=7", f"tran 2n {stop}", ""]
+              "set xtrtol=7",
+              "* KLU ran this deck about 50 times slower than Sparse (40 ns at tt: 26 s against over 20 min)",
+              "option sparse", f"tran 2n {stop}", ""]
 
     lines += ["* end of the run: DONE, or the last point of a run that stopped early",
               "let t_end = time[length(time) - 1]",
