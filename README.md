@@ -43,23 +43,33 @@ CI prints.
 
 ## Results
 
-Figures from the transistor schematics (no layout is extracted yet). Each names the bench and
-the corner of the run that made it.
+Figures from the transistor schematics with estimated wire loads (no layout is extracted yet),
+each with the bench and the corner of the run that made it. "By hand" means one run of the
+bench's deck at that corner without mismatch, outside sign-off.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
-| sensing margin, both polarities | at least 150 mV | -48 mV (strong polarity alone 146 mV, weak alone 100 mV) | cell, tt |
-| wrong cell decisions | 0 | 2 | cell, tt |
-| largest select gate-source voltage | at most 1.65 V | 1.65 V at tt, 1.87 V at ss, 1.32 V, -40 C | cell, tt and ss |
-| standby current, array gated off | at most 200 nA | 116 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 55 nA) | standby, ff, 1.32 V, 105 C |
-| search latency, one-bit miss | at most 2 ns | see below | word, tt |
-| search energy | at most 400 fJ per bit | see below | energy, tt |
-| power at 10 million searches per second | at most 1 mW | see below | energy, tt |
+| sensing margin, both polarities | at least 150 mV | 48 mV (strong polarity alone 146 mV, weak alone 78 mV, 44 mV with VF held) | cell, tt, by hand |
+| sensing margin, both polarities | at least 150 mV | 9 mV (strong 126 mV, weak 64 mV) | cell, ss, -40 C, by hand |
+| wrong cell decisions | 0 | 0 at tt and fs, 3 at ff, 6 at ss and sf | cell, by hand |
+| largest select gate-source voltage | at most 1.65 V | 1.65 V at tt, 1.73 V at ff, 1.32 V, 105 C | cell, by hand |
+| one-bit miss latency, strong polarity | at most 2 ns | 0.61 ns at -40 C, 0.83 ns at 105 C | word, tt |
+| one-bit miss latency, both polarities | at most 2 ns | 0.90 ns at fs, -40 C; at tt the weak-polarity miss at column 15 is not seen | word, every corner |
+| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.4 mV over the window | word, tt and ff |
+| search energy, every key bit 1 | at most 400 fJ per bit | 322 fJ (41 pJ per search over 128 bits) | energy, tt (first row driver) |
+| power at 10 million searches per second | at most 1 mW | 0.41 mW | energy, tt (first row driver) |
+| standby current, array gated off | at most 200 nA | 116 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 55 nA) | standby, ff, 1.32 V, 105 C, by hand |
 | search errors, write errors, flipped MTJs | 0 | not measured: the run does not finish | macro, tt |
 | MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, tt |
 
 The controller's own testbench (Icarus) passes with 0 failures and 0 unknown outputs after reset
-(`make rtl-test`).
+(`make rtl-test`). The MTJ model flips after 3.08 ns at a constant current above either critical
+current, holds at 60 uA, and holds through twenty 1.5 ns pulses of 150 uA at 50 MHz
+(`benches/mtj.sp`, run by `make unit`).
+
+The weak search polarity (key bit 0) is the open design problem. The boosted word lines float
+during the window, and the select transistors' channels couple every search-line edge into them,
+so the boost depends on the key. `doc/design_notes.rst` has the details.
 
 ## Sign-off
 
