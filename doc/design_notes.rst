@@ -111,3 +111,25 @@ Testbench gap on the precharge cycle
    The first controller testbench never searched straight after a write or a reset, so a
    controller with no precharge cycle passed. Command streams that search right after every
    kind of ACT-low period now cover it.
+
+Whole core
+----------
+
+Whole-core runs too slow for sign-off
+   The macro bench (about 3,500 transistors, 272 MTJs and the controller in d_cosim) advanced
+   about 12 ns of simulated time per minute at tt during the writes, so its 1.9 us sequence
+   would take over two hours. A smoother MTJ flip (a 100 ps state time constant in place of
+   20 ps) removed the sub-picosecond steps at each flip but not the cost of each time point.
+   The macro and powercycle benches stop at their 10-minute limit and their rows stay open.
+
+Word bench at the slow corners
+   At ss and sf the word bench saw no miss at all within the window, and at tt and ff the
+   weak-polarity miss at column 15 was not seen. Only fs gave a latency for both polarities
+   (0.90 ns). The cause is not isolated yet beyond the weak-polarity levels above.
+
+Corner crossings, run once
+   The cell bench was run once by hand, without mismatch, at ss, 1.08 V, -40 C (margin 9 mV,
+   strong polarity 126 mV, weak 64 mV, 6 wrong decisions), ff, 1.32 V, 105 C (84 mV, 3 wrong
+   decisions, 1.73 V of gate-source voltage), sf, 1.08 V, 105 C (63 mV, 6 wrong decisions) and
+   fs, 1.08 V, -40 C (-8 mV, no wrong decision). Each case is a row of the sign-off
+   configuration or stands on the pending list.
