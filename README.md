@@ -69,7 +69,7 @@ current, holds at 60 uA, and holds through twenty 1.5 ns pulses of 150 uA at 50 
 
 The weak search polarity (key bit 0) is the open design problem. The boosted word lines float
 during the window, and the select transistors' channels couple every search-line edge into them,
-so the boost depends on the key. `doc/design_notes.rst` has the details.
+so the boost depends on the key. The design notes (section Row driver) have the details.
 
 ## Sign-off
 
