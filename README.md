@@ -58,7 +58,7 @@ bench's deck at that corner without mismatch, outside sign-off.
 | match-line droop, 16-bit match (stretch) | at most 100 mV | 0.4 mV over the window | word, tt and ff |
 | search energy, every key bit 1 | at most 400 fJ per bit | 322 fJ (41 pJ per search over 128 bits) | energy, tt (first row driver) |
 | power at 10 million searches per second | at most 1 mW | 0.41 mW | energy, tt (first row driver) |
-| standby current, array gated off | at most 200 nA | 116 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 55 nA) | standby, ff, 1.32 V, 105 C, by hand |
+| standby current, array gated off | at most 200 nA | 182 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 121 nA) | standby, ff, 1.32 V, 105 C |
 | search errors, write errors, flipped MTJs | 0 | not measured: the run does not finish | macro, tt |
 | MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, tt |
 
