@@ -104,14 +104,12 @@ let half = vecmax(v(vdd)) / 2
 
 * one search cycle, SRCH high and the precharge cycle after it
 meas tran search_j integ supply from=349n to=369n
-meas tran idle_w avg supply from=325n to=345n
 meas tran cycle_w avg supply from=449n to=549n
 meas tran window trig v(xcore.eval) val=$&half rise=1 td=445n targ v(xcore.eval) val=$&half fall=1 td=445n
 let search_fj_per_bit = search_j / 128 * 1e15
 let search_pj = search_j * 1e12
 let power_mw = cycle_w * 1e3
-let idle_uw = idle_w * 1e6
 let window_ns = window * 1e9
-print search_fj_per_bit search_pj power_mw idle_uw window_ns
+print search_fj_per_bit search_pj power_mw window_ns
 .endc
 .end

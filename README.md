@@ -56,8 +56,8 @@ bench's deck at that corner without mismatch, outside sign-off.
 | one-bit miss latency, strong polarity | at most 2 ns | 0.61 ns at -40 C, 0.83 ns at 105 C | word, tt |
 | one-bit miss latency, both polarities | at most 2 ns | 0.90 ns at fs, -40 C; at tt the weak-polarity miss at column 15 is not seen | word, every corner |
 | match-line droop, 16-bit match (stretch) | at most 100 mV | 0.4 mV over the window | word, tt and ff |
-| search energy, every key bit 1 | at most 400 fJ per bit | 322 fJ (41 pJ per search over 128 bits) | energy, tt (first row driver) |
-| power at 10 million searches per second | at most 1 mW | 0.41 mW | energy, tt (first row driver) |
+| search energy, every key bit 1 | at most 400 fJ per bit | 324 fJ (41.5 pJ per search over 128 bits) | energy, tt |
+| power at 10 million searches per second | at most 1 mW | 0.42 mW (core alone) | energy, tt |
 | standby current, array gated off | at most 200 nA | 182 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 121 nA) | standby, ff, 1.32 V, 105 C |
 | search errors, write errors, flipped MTJs | 0 | not measured: the run does not finish | macro, tt |
 | MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, tt |
