@@ -88,8 +88,11 @@ of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run end
 | `signoff sim signoff/nvtcam.toml BENCH --corner tt` | one bench at one corner |
 
 Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian. The wall time of CI on 8 cores
-is given below.
+`$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian.
+
+`.ci/run` on a clean clone took 45 minutes on 8 cores (2,696 s), of which sign-off took 2,692 s
+and ended SIGNOFF OPEN. The macro and powercycle benches used their whole time limit there
+without finishing. The plan's budget is 35 minutes, and CI's hard limit is 120 minutes.
 
 ## Documents
 
