@@ -52,7 +52,7 @@ bench's deck at that corner without mismatch, outside sign-off.
 | sensing margin, both polarities | at least 150 mV | 48 mV (strong polarity alone 146 mV, weak alone 78 mV, 44 mV with VF held) | cell, tt, by hand |
 | sensing margin, both polarities | at least 150 mV | 9 mV (strong 126 mV, weak 64 mV) | cell, ss, -40 C, by hand |
 | wrong cell decisions | 0 | 0 at tt and fs, 3 at ff, 6 at ss and sf | cell, by hand |
-| largest select gate-source voltage | at most 1.65 V | 1.65 V at tt, 1.73 V at ff, 1.32 V, 105 C | cell, by hand |
+| largest select gate-source voltage | at most 1.65 V | 1.65 V at tt by hand, 1.73 to 1.84 V at ss and ff, 1.32 V | cell, tt by hand, ss and ff in sign-off |
 | one-bit miss latency, strong polarity | at most 2 ns | 0.61 ns at -40 C, 0.83 ns at 105 C | word, tt |
 | one-bit miss latency, both polarities | at most 2 ns | 0.90 ns at fs, -40 C; at tt the weak-polarity miss at column 15 is not seen | word, every corner |
 | match-line droop, 16-bit match (stretch) | at most 100 mV | 0.4 mV over the window | word, tt and ff |
