@@ -1,12 +1,17 @@
 NVTCAM search energy testbench
-* The whole core driven through 300 Ohm from the testbench in place of the controller. Every key
-* bit is 1 over data without don't-cares, so every cell draws its divider current (the largest
-* search energy). Three searches run 100 ns apart, which is 10 million searches per second.
+* The core's search path driven through 300 Ohm from the testbench in place of the controller,
+* awake from the start, with the word-line rails from the supply's reservoirs charged to their
+* levels. The supply's own idle current is measured in the rails testbench and is not in this
+* figure. Every key bit is 1 over data without
+* don't-cares, so every cell draws its divider current (the largest search energy). Three
+* searches run 100 ns apart, which is 10 million searches per second.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .param vdd=1.2
 .include ../spice/mtj_bench.sp
 .include ../spice/cell.sp
@@ -16,21 +21,24 @@ NVTCAM search energy testbench
 .include ../spice/core_gate.sp
 .include ../spice/timing.sp
 .include ../spice/sleep_switch.sp
-.include ../spice/supply_monitor.sp
+.include ../spice/trip_bias.sp
 .include ../spice/word.sp
 .include ../spice/array.sp
 .include ../spice/core.sp
 .include states/energy.inc
 
-* supply ramp and reset
-VDD VDD 0 pwl(0 0 10n {vdd})
+* rail levels at the start
+.param vpp_level=1.55
+.param vnn_span=1.55
+
+* supplies, and control inputs in search mode from the start
+VDD VDD 0 {vdd}
 VSS VSS 0 0
-VRST RST_S 0 pwl(0 {vdd} 10n {vdd} 30n {vdd} 30.06n 0)
-VACT ACT_S 0 pwl(0 0 320n 0 320.06n {vdd})
-VSRCH SRCH_S 0 pwl(0 0 350n 0 350.06n {vdd} 360n {vdd} 360.06n 0
-+ 450n 0 450.06n {vdd} 460n {vdd} 460.06n 0 550n 0 550.06n {vdd} 560n {vdd} 560.06n 0)
-VKEY KEY 0 pwl(0 0 342n 0 342.06n {vdd})
-RRST RST_S RST 300
+VACT ACT_S 0 {vdd}
+VSRCH SRCH_S 0 pwl(0 0 20n 0 20.06n {vdd} 30n {vdd} 30.06n 0
++ 120n 0 120.06n {vdd} 130n {vdd} 130.06n 0 220n 0 220.06n {vdd} 230n {vdd} 230.06n 0)
+VKEY KEY 0 pwl(0 0 12n 0 12.06n {vdd})
+RRST RST VSS 300
 RACT ACT_S ACT 300
 RSRCH SRCH_S SRCH 300
 RSLEEP SLEEP VSS 300
@@ -82,7 +90,19 @@ R0_16 VSS D0_16 300
 XCORE VDD VSS SLEEP ACT SRCH SET CLR RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D1_7 D1_8 D1_9 D1_10 D1_11 D1_12 D1_13 D1_14 D1_15 D1_16
 + D0_0 D0_1 D0_2 D0_3 D0_4 D0_5 D0_6 D0_7 D0_8 D0_9 D0_10 D0_11 D0_12 D0_13 D0_14 D0_15 D0_16
-+ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 GOOD core
++ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 GOOD SUPPLY_OK READY VPP VNN VSSA core_path
+
+* the word-line supply's reservoirs, charged to their levels, and its status inputs
+XRP1 VPP VSS cap_cmim w=182u l=182u
+XRP2 VPP VSS cap_cmim w=182u l=182u
+XRP3 VPP VSS cap_cmim w=182u l=182u
+XRP4 VPP VSS cap_cmim w=182u l=182u
+XRN1 VNN VDD cap_cmim w=182u l=182u
+XRN2 VNN VDD cap_cmim w=182u l=182u
+XRN3 VNN VDD cap_cmim w=182u l=182u
+XRN4 VNN VDD cap_cmim w=182u l=182u
+RSOK VDD SUPPLY_OK 300
+RRDY VDD READY 300
 
 * output loads, one controller input each
 XLM0 MATCH0 VSS cparasitic c=10f
@@ -95,17 +115,20 @@ XLM6 MATCH6 VSS cparasitic c=10f
 XLM7 MATCH7 VSS cparasitic c=10f
 XLG GOOD VSS cparasitic c=10f
 
+* start the reservoirs at their levels
+.ic v(vpp)={vpp_level} v(vnn)={vdd-vnn_span}
+
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(xcore.eval) v(match0) v(good)
-tran 100p 650n
+tran 100p 320n
 let supply = -v(vdd) * i(vdd)
 let half = vecmax(v(vdd)) / 2
 
 * one search cycle, SRCH high and the precharge cycle after it
-meas tran search_j integ supply from=349n to=369n
-meas tran cycle_w avg supply from=449n to=549n
-meas tran window trig v(xcore.eval) val=$&half rise=1 td=445n targ v(xcore.eval) val=$&half fall=1 td=445n
+meas tran search_j integ supply from=19n to=39n
+meas tran cycle_w avg supply from=119n to=219n
+meas tran window trig v(xcore.eval) val=$&half rise=1 td=115n targ v(xcore.eval) val=$&half fall=1 td=115n
 let search_fj_per_bit = search_j / 128 * 1e15
 let search_pj = search_j * 1e12
 let power_mw = cycle_w * 1e3

@@ -1,6 +1,6 @@
 NVTCAM standby testbench
-* The whole core powers up awake, is put to sleep at 300 ns and left until the gated nodes have
-* drifted up to the supply. The standby current is the supply current over the last 200 ns, with
+* The whole core asleep from its operating point, with the footer off, the word-line supply off
+* and every gated node drifted up toward the supply, then held for 2 us. The standby current is the supply current over the last 200 ns, with
 * the footer and the footer's gate driver printed apart. The rest is the output isolation, the
 * supply monitor in sleep and the junction leakage of every device.
 
@@ -8,6 +8,8 @@ NVTCAM standby testbench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .param vdd=1.2
 .include ../spice/mtj_bench.sp
 .include ../spice/cell.sp
@@ -18,16 +20,27 @@ NVTCAM standby testbench
 .include ../spice/timing.sp
 .include ../spice/sleep_switch.sp
 .include ../spice/supply_monitor.sp
+.include ../spice/trip_bias.sp
+.include ../spice/wl_comparator.sp
+.include ../spice/wl_control.sp
+.include ../spice/wl_dividers.sp
+.include ../spice/wl_oscillator.sp
+.include ../spice/wl_reference.sp
+.include ../spice/wl_vnn_clamp.sp
+.include ../spice/wl_vnn_pump.sp
+.include ../spice/wl_vpp_pump.sp
+.include ../spice/wordline_supply.sp
 .include ../spice/word.sp
 .include ../spice/array.sp
 .include ../spice/core.sp
 .include states/energy.inc
 
-* supply ramp, reset, then sleep
-VDD VDD 0 pwl(0 0 10n {vdd})
+
+* supply, reset and sleep
+VDD VDD 0 {vdd}
 VSS VSS 0 0
-VRST RST_S 0 pwl(0 {vdd} 10n {vdd} 30n {vdd} 30.06n 0 290n 0 290.06n {vdd})
-VSLEEP SLEEP_S 0 pwl(0 0 300n 0 300.06n {vdd})
+VRST RST_S 0 {vdd}
+VSLEEP SLEEP_S 0 {vdd}
 RRST RST_S RST 300
 RSLEEP SLEEP_S SLEEP 300
 RACT ACT VSS 300
@@ -95,14 +108,14 @@ XLG GOOD VSS cparasitic c=10f
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(xcore.vssa) v(match0) v(good) @n.xcore.xp.xf.nsg13_hv_nmos[ids] @n.xcore.xp.xdp.nsg13_hv_pmos[ids]
-tran 1n 4u
-meas tran supply_a avg i(vdd) from=3.8u to=4u
-meas tran footer_a avg @n.xcore.xp.xf.nsg13_hv_nmos[ids] from=3.8u to=4u
-meas tran driver_a avg @n.xcore.xp.xdp.nsg13_hv_pmos[ids] from=3.8u to=4u
-meas tran vssa_end find v(xcore.vssa) at=4u
-meas tran vssa_mid find v(xcore.vssa) at=2u
-meas tran match_end max v(match0) from=3.8u to=4u
+save i(vdd) v(vdd) v(xcore.vssa) v(match0) v(good) @n.xcore.xc.xp.xf.nsg13_hv_nmos[ids] @n.xcore.xc.xp.xdp.nsg13_hv_pmos[ids]
+tran 1n 2u
+meas tran supply_a avg i(vdd) from=1.8u to=2u
+meas tran footer_a avg @n.xcore.xc.xp.xf.nsg13_hv_nmos[ids] from=1.8u to=2u
+meas tran driver_a avg @n.xcore.xc.xp.xdp.nsg13_hv_pmos[ids] from=1.8u to=2u
+meas tran vssa_end find v(xcore.vssa) at=2u
+meas tran vssa_mid find v(xcore.vssa) at=1u
+meas tran match_end max v(match0) from=1.8u to=2u
 let current_na = -supply_a * 1e9
 let footer_na = footer_a * 1e9
 let gate_driver_na = abs(driver_a) * 1e9

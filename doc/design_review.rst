@@ -142,3 +142,156 @@ Second review
      - Project row ``cell_decisions`` on the ``cell`` bench, 30 mismatch samples at both
        temperature ends of every corner. It fails at ss, sf and ff and stands on the pending
        list.
+
+Review of the first landing and of the revised plan
+---------------------------------------------------
+
+The first-cut core was read as a designer reads it at a design review, and three studies were
+run on copies of it: the cell testbench with stiff word lines at every corner, the cost of the
+whole-core deck, and a reading of every block and testbench. The plan was then revised and read
+again by one reviewer who had no part in it. R rows come from the landing, F rows from the
+revised plan. "Open" means that the fix is not built yet or that the covering row still fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 30 24
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covered by, status
+   * - R10
+     - Floating word lines kicked by a capacitor pick up the search-line edges through the
+       select channels. With every key bit 0, WLN reached 2.1 V and every key-0 level sat on
+       INV1's trip point.
+     - A
+     - Word lines are driven in every state from the shared regulated rails VPP and VNN
+       (``wordline_supply``, ``row_driver``).
+     - ``rails`` testbench with every key bit 0, every key bit 1 and alternating keys;
+       ``cell`` testbench at every corner. Fixed.
+   * - R11
+     - At the 1.65 V gate limit the MTJs see at most 3.2 V - VDD - Vtn - \|Vtp\| in key 0, so
+       the key-0 gap is bound near V_span / 6.
+     - A
+     - Three recorded attempts (Design notes, section Sensing margin). The third puts T2 in an
+       isolated p-well tied to its own source, which removes its body effect in key 0.
+     - ``sensing_margin`` row, 30 samples at every corner. Open, on the pending list with its
+       best figure.
+   * - R12
+     - The first WLN clamp had its n-well on WLN, which forward-biased its source by the full
+       supply whenever the row was off (1.07 mA per row at tt).
+     - A
+     - The row driver was rebuilt on the rails. Every PMOS whose drain reaches VPP sits in an
+       n-well on VPP, and every n+ diffusion on VNN sits in an isolated p-well on VNN.
+     - Project row ``row_driver_current`` on the ``row_driver`` testbench at ff, 1.32 V,
+       105 C.
+   * - R13
+     - Gate stress was counted on T1 and T2 only, while the row driver's WLP_B pull-up saw 1.9
+       to 2.1 V.
+     - A
+     - Every lv device on VPP, VNN, WLN or WLP_B stays within 1.65 V, or is thick oxide. The
+       rails sit at 1.55 V from VSS and from VDD, which leaves 100 mV for their error and for
+       the edges that couple into the level shifters.
+     - Project rows ``gate_stress`` (select pairs, ``cell``), ``row_driver_stress`` (every
+       row-driver device in every state) and ``rails_device_stress`` (the supply).
+   * - R14
+     - The decision count compared INV1's output with VDD/2 at one instant and read 0 errors
+       while every key-0 miss kept its match line high.
+     - A
+     - Each cell's decision is read at its MATCH output, through the output isolation, late in
+       the search.
+     - Project row ``cell_decisions``, 30 samples at every corner and both temperature ends.
+   * - R15
+     - The window closed 20 ps before the sense output of a one-bit miss at tt.
+     - A
+     - The window is six gate stages and an rppd RC stage read by an NMOS-skewed inverter,
+       which varies less over the corners than a gate chain.
+     - Project row ``window_slack`` on the ``word`` testbench, at least 0.3 ns at every corner
+       and both temperature ends.
+   * - R16
+     - The whole-core testbench slept for one clock, so the first search after a real wake never
+       ran, and the controller's wake wait was shorter than the footer's ramp at ss.
+     - A
+     - Not built yet (wake testbench, controller wait).
+     - Open, on the pending list.
+   * - R17
+     - The standby and power rows leave out the controller.
+     - A
+     - Not built yet (controller footer and always-on part).
+     - Open, on the pending list.
+   * - R18
+     - A whole-core time point costs about 175 ms and XSPICE forces trtol to 1, so no whole-core
+       run with the controller finishes.
+     - A
+     - Not built yet (simulator settings, table load, runs under 400 ns). The word, energy and
+       standby testbenches now start awake with the reservoirs at their levels.
+     - Open for the macro and powercycle testbenches, on the pending list.
+   * - R19
+     - The column's virtual ground rose by 200 mV at tt against the 60 mV that the footer was
+       sized for.
+     - B
+     - The transient peak comes from the drivers' edges. INV1's trip now follows VSSA in the
+       window, so the level that matters is the divider's share of VDD - VSSA.
+     - ``cell`` testbench prints ``vssa_peak_mv``, ``sl_drop_mv`` and ``slb_rise_mv``. Open as a
+       budget item.
+   * - R20
+     - INV1's trip point sat within 20 mV of the highest match level at ss and ff and below it
+       at fs.
+     - A
+     - INV1's pull-up is a current source mirrored from a replica biased at 0.535 VDD
+       (``trip_bias``), so its trip no longer moves with the NMOS-to-PMOS skew.
+     - Project row ``cell_decisions``.
+   * - R21
+     - A regulated search-line supply of 0.95 to 1.05 V reached at most 110 mV with ideal
+       sources.
+     - B
+     - Not adopted.
+     - None.
+   * - F1
+     - In sleep the WLP_B stages sit between VDD and VNN outside the footer and leak about
+       230 nA at ff.
+     - A
+     - VNN returns to VSSA in sleep, and every WLN stage's ground is VSSA.
+     - ``standby`` testbench.
+   * - F2
+     - A pump-only VNN loop cannot follow VDD from 1.08 V up to 1.32 V, which leaves 1.84 V on
+       every T1.
+     - A
+     - VNN is regulated from both sides.
+     - ``rails`` testbench, supply step from 1.08 to 1.32 V while awake.
+   * - F3
+     - Raising ACT swings eight WLN lines at once and would drop VPP below its READY window,
+       cutting the first search after a write.
+     - A
+     - READY is latched until EN falls; the reservoirs take the edge.
+     - ``rails`` testbench with ACT edges and all-word write pulses.
+   * - F4
+     - The whole-core sequence as first planned is over 1.5 us.
+     - A
+     - Not built yet for the macro and powercycle testbenches. The word, energy and standby
+       testbenches start from the awake state.
+     - Open, on the pending list.
+   * - F5
+     - A GOOD dip during a load's clear-data pulse, followed by the final set-every-valid, leaves
+       a word valid with all data don't-care.
+     - A
+     - Not built yet (table load and its abort).
+     - Open, on the pending list.
+   * - F6
+     - 50 mV below 1.65 V must also hold the reference's spread and the comparators' offset.
+     - B
+     - The rail target follows from the measured error budget (Design notes, section Word-line
+       supply).
+     - ``rails`` testbench at every corner; ``rails_device_stress``.
+   * - F7
+     - GOOD had nowhere to act, the monitor no READY input, and SEL was one-hot in a load.
+     - B
+     - ``core_gate`` makes GOOD from SUPPLY_OK and READY and gates ACT, SRCH, SET and CLR.
+       The all-word pulses and the controller's sleep part are not built yet.
+     - Partly open, on the pending list.
+   * - F8
+     - The margin table was taken with 1.65 V word lines.
+     - B
+     - The cell testbench runs on the real rails.
+     - ``cell`` testbench.

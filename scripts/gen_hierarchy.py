@@ -21,7 +21,7 @@ def word_ports():
     return (numbered("SL", COLUMNS) + numbered("SLB", COLUMNS) + numbered("WBL", COLUMNS)
             + ["WLP_B", "WLN", "WWL", "WWL_B", "FBE", "PRE_B", "MISS"]
             + numbered("B1T", COLUMNS) + numbered("MID", COLUMNS) + numbered("B2T", COLUMNS)
-            + [SUPPLY, "VSSA", "VSS"])
+            + ["VBP", SUPPLY, "VSSA", "VSS"])
 
 
 def core_ports():
@@ -46,11 +46,11 @@ def word():
     text.append("* cells")
     for column in range(COLUMNS):
         nodes = [f"SL{column}", f"SLB{column}", f"WBL{column}", "WLP_B", "WLN", "WWL", "WWL_B", "FBE", "ML",
-                 f"B1T{column}", f"MID{column}", f"B2T{column}", SUPPLY, "VSSA", "VSS"]
+                 f"B1T{column}", f"MID{column}", f"B2T{column}", "VBP", SUPPLY, "VSSA", "VSS"]
         text.append(" ".join([f"XC{column}"] + nodes + ["cell"]))
     text += ["", "* sense", f"XS ML PRE_B MISS {SUPPLY} VSSA VSS match_sense", ""]
     text.append("* estimated wire loads, 17 cells of 5 um on the row and 6 um on each column")
-    for net in ("ML", "WLP_B", "WLN", "WWL", "WWL_B", "FBE"):
+    for net in ("ML", "WLP_B", "WLN", "WWL", "WWL_B", "FBE", "VBP"):
         text.append(f"XW{net} {net} VSS cparasitic c=17f")
     for column in range(COLUMNS):
         for line in ("SL", "SLB", "WBL"):
@@ -62,7 +62,7 @@ def word():
 def array():
     ports = (numbered("SL", COLUMNS) + numbered("SLB", COLUMNS) + numbered("WBL", COLUMNS)
              + numbered("WLP_B", WORDS) + numbered("WLN", WORDS) + numbered("WWL", WORDS) + numbered("WWL_B", WORDS)
-             + numbered("FBE", WORDS) + ["PRE_B"] + numbered("MISS", WORDS) + [SUPPLY, "VSSA", "VSS"])
+             + numbered("FBE", WORDS) + ["PRE_B"] + numbered("MISS", WORDS) + ["VBP", SUPPLY, "VSSA", "VSS"])
     text = [HEADER, "* NVTCAM array", wrap([".subckt array"] + ports), ""]
     text.append("* The start state of every MTJ is a global parameter mtj_W_C_B (1 = high) that the testbench sets.")
     for index in range(WORDS):
@@ -71,7 +71,7 @@ def array():
                  + [f"WLP_B{index}", f"WLN{index}", f"WWL{index}", f"WWL_B{index}", f"FBE{index}", "PRE_B", f"MISS{index}"]
                  + [f"B1T_{index}_{column}" for column in range(COLUMNS)]
                  + [f"MID_{index}_{column}" for column in range(COLUMNS)]
-                 + [f"B2T_{index}_{column}" for column in range(COLUMNS)] + [SUPPLY, "VSSA", "VSS"])
+                 + [f"B2T_{index}_{column}" for column in range(COLUMNS)] + ["VBP", SUPPLY, "VSSA", "VSS"])
         text.append(wrap([f"XW{index}"] + nodes + ["word"]))
         for column in range(COLUMNS):
             text.append(f"NB1_{index}_{column} B1T_{index}_{column} MID_{index}_{column} mtj_bench start_high={{mtj_{index}_{column}_1}}")
@@ -81,16 +81,19 @@ def array():
     return "\n".join(text)
 
 
-def core():
-    text = [HEADER, "* NVTCAM core", wrap([".subckt core"] + core_ports()), ""]
+def core_path():
+    ports = core_ports() + ["SUPPLY_OK", "READY", "VPP", "VNN", "VSSA"]
+    text = [HEADER, "* NVTCAM core search path, everything but the word-line supply and the supply monitor",
+            wrap([".subckt core_path"] + ports), ""]
     text.append("* input gating and window timing")
-    text.append(f"XG ACT SRCH SET CLR GOOD RST ACT_G SRCH_G SET_G CLR_G {SUPPLY} VSSA VSS core_gate")
-    text.append(f"XT SRCH_G PRE_B EVAL BOOST FBE_IN {SUPPLY} VSSA VSS timing")
+    text.append(f"XG ACT SRCH SET CLR SUPPLY_OK READY RST ACT_G SRCH_G SET_G CLR_G GOOD {SUPPLY} VSSA VSS core_gate")
+    text.append(f"XT SRCH_G PRE_B EVAL FBE_IN {SUPPLY} VSSA VSS timing")
+    text.append(f"XB VBP {SUPPLY} VSSA VSS trip_bias")
     text.append("")
     text.append("* row drivers")
     for index in range(WORDS):
-        text.append(f"XR{index} ACT_G SEL{index} SET_G CLR_G BOOST FBE_IN WLP_B{index} WLN{index} WWL{index} "
-                    f"WWL_B{index} FBE{index} {SUPPLY} VSSA VSS row_driver")
+        text.append(f"XR{index} ACT_G SEL{index} SET_G CLR_G FBE_IN WLP_B{index} WLN{index} WWL{index} "
+                    f"WWL_B{index} FBE{index} VPP VNN {SUPPLY} VSSA VSS row_driver")
     text.append("")
     text.append("* column drivers, the valid column last")
     for column in range(COLUMNS):
@@ -99,12 +102,22 @@ def core():
     text.append("* array")
     nodes = (numbered("SL", COLUMNS) + numbered("SLB", COLUMNS) + numbered("WBL", COLUMNS)
              + numbered("WLP_B", WORDS) + numbered("WLN", WORDS) + numbered("WWL", WORDS) + numbered("WWL_B", WORDS)
-             + numbered("FBE", WORDS) + ["PRE_B"] + numbered("MISS", WORDS) + [SUPPLY, "VSSA", "VSS"])
+             + numbered("FBE", WORDS) + ["PRE_B"] + numbered("MISS", WORDS) + ["VBP", SUPPLY, "VSSA", "VSS"])
     text.append(wrap(["XA"] + nodes + ["array"]))
     text.append("")
-    text.append("* sleep footer, output isolation and supply monitor")
+    text.append("* sleep footer and output isolation")
     text.append(wrap(["XP SLEEP"] + numbered("MISS", WORDS) + numbered("MATCH", WORDS) + [f"{SUPPLY} VSSA VSS sleep_switch"]))
-    text.append(f"XM SLEEP GOOD {SUPPLY} VSS supply_monitor")
+    text += [".ends core_path", ""]
+    return "\n".join(text)
+
+
+def core():
+    text = [core_path(), "* NVTCAM core", wrap([".subckt core"] + core_ports()), ""]
+    text.append(wrap(["XC"] + core_ports() + ["SUPPLY_OK", "READY", "VPP", "VNN", "VSSA", "core_path"]))
+    text.append("")
+    text.append("* word-line supply and supply monitor")
+    text.append(f"XWL SUPPLY_OK READY VPP VNN {SUPPLY} VSSA VSS wordline_supply")
+    text.append(f"XM SLEEP SUPPLY_OK {SUPPLY} VSS supply_monitor")
     text += [".ends core", ""]
     return "\n".join(text)
 

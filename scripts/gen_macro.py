@@ -21,7 +21,8 @@ STATUS_OUT = (["DONE"] + [f"SERR{bit}" for bit in reversed(range(8))]
               + [f"RESP{bit}" for bit in reversed(range(8))])
 
 BLOCKS = ["mtj_bench", "cell", "match_sense", "column_driver", "row_driver", "core_gate", "timing",
-          "sleep_switch", "supply_monitor", "word", "array", "core"]
+          "sleep_switch", "supply_monitor", "trip_bias",
+          "wl_comparator", "wl_control", "wl_dividers", "wl_oscillator", "wl_reference", "wl_vnn_clamp", "wl_vnn_pump", "wl_vpp_pump", "wordline_supply", "word", "array", "core"]
 
 
 def rules(path):
@@ -115,7 +116,7 @@ def state_vector(flags, time, prefix):
         for column in range(COLUMNS):
             for mtj in (1, 2):
                 name = f"{prefix}{index}_{column}_{mtj}"
-                lines.append(f"meas tran {name} find v(n.xcore.xa.nb{mtj}_{index}_{column}#s) at=$&{time}")
+                lines.append(f"meas tran {name} find v(n.xcore.xc.xa.nb{mtj}_{index}_{column}#s) at=$&{time}")
                 names.append(f"$&{name}")
         lines.append(wrap(names, f"compose {prefix}{index} values "))
     return lines
@@ -130,7 +131,7 @@ def expected_vectors(flags):
 
 
 def saves():
-    nodes = [f"v(n.xcore.xa.nb{mtj}_{index}_{column}#s)" for index in range(WORDS) for column in range(COLUMNS) for mtj in (1, 2)]
+    nodes = [f"v(n.xcore.xc.xa.nb{mtj}_{index}_{column}#s)" for index in range(WORDS) for column in range(COLUMNS) for mtj in (1, 2)]
     nodes += ["v(done)", "v(resp4)", "v(vdd)", "v(good)", "v(srch)"] + [f"v(match{index})" for index in range(WORDS)]
     nodes += [f"v(serr{bit})" for bit in range(8)] + [f"v(resp{bit})" for bit in range(8)]
     return wrap(nodes, "save ")
@@ -146,6 +147,8 @@ def macro_deck(words, vvp):
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ",
+              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
+              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
               ".param vdd=1.2"]
     lines += [f".include ../spice/{block}.sp" for block in BLOCKS]
     lines += [".include states/macro.inc", "", OUTPUT_STAGE]

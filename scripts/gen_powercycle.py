@@ -108,7 +108,7 @@ def vector(flags, index):
 
 
 def state_node(index, column, mtj):
-    return f"v(n.xcore.xa.nb{mtj}_{index}_{column}#s)"
+    return f"v(n.xcore.xc.xa.nb{mtj}_{index}_{column}#s)"
 
 
 def word_state(index, time, prefix, node=state_node):
@@ -194,7 +194,7 @@ def counter(prefix, bits, time):
 
 
 PROBES = ["v(vdd)", "v(good)", "v(rst)", "v(act)", "v(srch)", "v(set)", "v(clr)", "v(power_a)", "v(cut_a)",
-          "v(dip_a)", "v(xcore.xp.gate)"]
+          "v(dip_a)", "v(xcore.xc.xp.gate)"]
 
 
 def control(words, index, new, node=state_node, probes=None, stop=STOP_TIME):
@@ -269,6 +269,8 @@ def powercycle_deck(words, index, new, vvp):
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ",
+              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
+              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
               ".param vdd=1.2"]
     lines += [f".include ../spice/{block}.sp" for block in gen_macro.BLOCKS]
     lines += [".include states/powercycle.inc", "", gen_macro.OUTPUT_STAGE, SUPPLY]

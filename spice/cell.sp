@@ -1,12 +1,14 @@
 * NVTCAM cell
-.subckt cell SL SLB WBL WLP_B WLN WWL WWL_B FBE ML B1T MID B2T VDD VSSA VSS
+.subckt cell SL SLB WBL WLP_B WLN WWL WWL_B FBE ML B1T MID B2T VBP VDD VSSA VSS
 
 * select pair
-* T1 in its own n-well VF, the only body the feedback can move
-* 2u lowers the strong-polarity levels onto the weak ones around one INV1 trip point
-XT1 B1T WLP_B SL VF sg13_lv_pmos w=2u l=0.13u
-* 8u lifts the weak-polarity levels, where T2 is a source follower
-XT2 B2T WLN SLB VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* T1 in its own n-well VF, the only body the feedback moves
+* 16u brings the two polarities' levels together around one trip point
+XT1 B1T WLP_B SL VF sg13_lv_pmos w=16u l=0.13u ng=4
+* T2 sits in an isolated p-well tied to B2T. In the weak polarity it is a source follower, and
+* without the substrate's body effect it passes SLB about 0.1 V higher, which widens the gap.
+XT2 B2T WLN SLB B2T sg13_lv_nmos w=8u l=0.13u ng=4
+XT2W B2T VDD VSS isolbox w=4u l=9u
 
 * write access to the middle node
 * clear passes 150 uA through the gate with MID near a rail
@@ -14,9 +16,10 @@ XTGN MID WWL WBL VSS sg13_lv_nmos w=1u l=0.13u
 XTGP MID WWL_B WBL VDD sg13_lv_pmos w=2u l=0.13u
 
 * buffer
-* INV1 trip near 0.54 VDD, between the don't-care and miss levels of both polarities
-XI1P X1 MID VDD VDD sg13_lv_pmos w=2u l=0.13u
-XI1N X1 MID VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
+* INV1's pull-up is a current source mirrored from the trip bias, so it trips where its replica
+* does, at a fixed share of the supply, whatever the NMOS-to-PMOS skew of the corner.
+XI1P X1 VBP VDD VDD sg13_lv_pmos w=3u l=0.2u
+XI1N X1 MID VSSA VSS sg13_lv_nmos w=1.5u l=0.3u
 XI2P Y X1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI2N Y X1 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 

@@ -1,9 +1,16 @@
 * NVTCAM core input gate
-.subckt core_gate ACT SRCH SET CLR GOOD RST ACT_G SRCH_G SET_G CLR_G VDD VSSA VSS
+.subckt core_gate ACT SRCH SET CLR SUPPLY_OK READY RST ACT_G SRCH_G SET_G CLR_G GOOD VDD VSSA VSS
+
+* GOOD = SUPPLY_OK READY
+* Always on and thick oxide, so GOOD stays low in sleep while READY floats up with VSSA
+XGA1 GOOD_B SUPPLY_OK VDD VDD sg13_hv_pmos w=1u l=0.45u
+XGA2 GOOD_B READY VDD VDD sg13_hv_pmos w=1u l=0.45u
+XGA3 GOOD_B SUPPLY_OK GA1 VSS sg13_hv_nmos w=1u l=0.45u
+XGA4 GA1 READY VSS VSS sg13_hv_nmos w=1u l=0.45u
+XGB1 GOOD GOOD_B VDD VDD sg13_hv_pmos w=2u l=0.45u
+XGB2 GOOD GOOD_B VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * enable = GOOD and not RST
-XGI1 GOOD_B GOOD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XGI2 GOOD_B GOOD VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
 XEN1 EN1 GOOD_B VDD VDD sg13_lv_pmos w=4u l=0.13u
 XEN2 EN RST EN1 VDD sg13_lv_pmos w=4u l=0.13u
 XEN3 EN GOOD_B VSSA VSS sg13_lv_nmos w=1u l=0.13u

@@ -1,102 +1,104 @@
 * NVTCAM row driver
-.subckt row_driver ACT SEL SET CLR BOOST FBE_IN WLP_B WLN WWL WWL_B FBE VDD VSSA VSS
+.subckt row_driver ACT SEL SET CLR FBE_IN WLP_B WLN WWL WWL_B FBE VPP VNN VDD VSSA VSS
 
-* write pulse decode
-XW1 PULSE_B SET WP1 VDD sg13_lv_pmos w=1u l=0.13u
-XW2 WP1 CLR VDD VDD sg13_lv_pmos w=1u l=0.13u
-XW3 PULSE_B SET VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
-XW4 PULSE_B CLR VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
-XW5 WRITE_B SEL VDD VDD sg13_lv_pmos w=1u l=0.13u
-XW6 WRITE_B PULSE_B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XW7 WRITE_B SEL WN1 VSS sg13_lv_nmos w=1u l=0.13u
-XW8 WN1 PULSE_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
-XW9 WRITE WRITE_B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XW10 WRITE WRITE_B VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
+* line select, ON = ACT + SEL (SET + CLR)
+XS1 ON_B ACT SN1 VDD sg13_lv_pmos w=4u l=0.13u
+XS2 SN1 SEL VDD VDD sg13_lv_pmos w=4u l=0.13u
+XS3 SN1 SET SN2 VDD sg13_lv_pmos w=4u l=0.13u
+XS4 SN2 CLR VDD VDD sg13_lv_pmos w=4u l=0.13u
+XS5 ON_B ACT VSSA VSS sg13_lv_nmos w=1u l=0.13u
+XS6 ON_B SEL SN3 VSS sg13_lv_nmos w=2u l=0.13u
+XS7 SN3 SET VSSA VSS sg13_lv_nmos w=2u l=0.13u
+XS8 SN3 CLR VSSA VSS sg13_lv_nmos w=2u l=0.13u
+XS9 ON ON_B VDD VDD sg13_lv_pmos w=2u l=0.13u
+XS10 ON ON_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
 
-* line select, ON = ACT + write
-XS1 SN1 ACT VDD VDD sg13_lv_pmos w=2u l=0.13u
-XS2 ON_B WRITE SN1 VDD sg13_lv_pmos w=2u l=0.13u
-XS3 ON_B ACT VSSA VSS sg13_lv_nmos w=1u l=0.13u
-XS4 ON_B WRITE VSSA VSS sg13_lv_nmos w=1u l=0.13u
-XS5 ON ON_B VDD VDD sg13_lv_pmos w=2u l=0.13u
-XS6 ON ON_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
+* shift ON up to VPP
+* The cross-coupled NMOS hold the low node while the input gate's edge couples into it.
+XU1 UP_B ON VSSA VSS sg13_hv_nmos w=2u l=0.45u
+XU2 UP ON_B VSSA VSS sg13_hv_nmos w=2u l=0.45u
+XU3 UP_B UP VPP VPP sg13_hv_pmos w=0.5u l=0.4u
+XU4 UP UP_B VPP VPP sg13_hv_pmos w=0.5u l=0.4u
+XU5 UP_B UP VSSA VSS sg13_hv_nmos w=0.5u l=0.45u
+XU6 UP UP_B VSSA VSS sg13_hv_nmos w=0.5u l=0.45u
 
-* write boost request, about 1 ns after the pulse starts
-* long-channel inverters set the delay, so the line is at its level before the kick
-XD1 WD1 WRITE VDD VDD sg13_lv_pmos w=0.3u l=1u
-XD2 WD1 WRITE VSSA VSS sg13_lv_nmos w=0.15u l=1u
-XD3 WD2 WD1 VDD VDD sg13_lv_pmos w=0.3u l=1u
-XD4 WD2 WD1 VSSA VSS sg13_lv_nmos w=0.15u l=1u
-XD5 WD3 WD2 VDD VDD sg13_lv_pmos w=0.3u l=1u
-XD6 WD3 WD2 VSSA VSS sg13_lv_nmos w=0.15u l=1u
-XD7 WLATE WD3 VDD VDD sg13_lv_pmos w=0.3u l=1u
-XD8 WLATE WD3 VSSA VSS sg13_lv_nmos w=0.15u l=1u
+* WLN pull-down gate, XND on once XNF is off
+* Thick oxide on the small VPP nodes, because their input edges couple them past the rails.
+XN1 XNF_ON WLN_UP_B VPP VPP sg13_hv_pmos w=1u l=0.4u
+XN2 XNF_ON WLN_UP_B VSSA VSS sg13_hv_nmos w=1u l=0.45u
+XN3 NP1 UP VPP VPP sg13_hv_pmos w=2u l=0.4u
+XN4 WLN_DOWN XNF_ON NP1 VPP sg13_hv_pmos w=2u l=0.4u
+XN5 WLN_DOWN ON VSSA VSS sg13_hv_nmos w=10u l=0.45u
+XN6 WLN_DOWN XNF_ON VSSA VSS sg13_hv_nmos w=1u l=0.45u
 
-* search boost delay
-* The kick waits until the search lines have switched, so the charge that T2's channel couples
-* into WLN when SLB rises is taken by the pull-up and not added to the boost.
-XB1 BD1 BOOST VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XB2 BD1 BOOST VSSA VSS sg13_lv_nmos w=0.3u l=0.25u
-XB3 BD2 BD1 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XB4 BD2 BD1 VSSA VSS sg13_lv_nmos w=0.3u l=0.25u
-XB5 BD3 BD2 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XB6 BD3 BD2 VSSA VSS sg13_lv_nmos w=0.3u l=0.25u
-XB7 BLATE BD3 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XB8 BLATE BD3 VSSA VSS sg13_lv_nmos w=0.3u l=0.25u
+* WLN pull-up gate, XNF on once XND is off, off once XPU is on
+* WLN rises before WLP_B falls and falls after WLP_B has risen, so each line swings only while
+* the other is driven. A line left floating in its break-before-make gap follows the other
+* line's edge through the cells, down to -0.2 V. XN9 sits on top, so the falling pull-down
+* gate couples into NP2 and not into UP_EN.
+XN7 UP_EN UP_B NP2 VPP sg13_hv_pmos w=4u l=0.4u
+XN8 UP_EN PU_ON NP2 VPP sg13_hv_pmos w=2u l=0.4u
+XN9 NP2 WLN_DOWN VPP VPP sg13_hv_pmos w=8u l=0.4u
+XN10 UP_EN PU_ON NN1 VSS sg13_hv_nmos w=4u l=0.45u
+XN11 NN1 ON_B VSSA VSS sg13_hv_nmos w=4u l=0.45u
+XN12 UP_EN WLN_DOWN VSSA VSS sg13_hv_nmos w=4u l=0.45u
+* thin, because hv devices would need ten times the width for this load
+XN13 WLN_UP_B UP_EN VPP VPP sg13_lv_pmos w=6u l=0.13u
+XN14 WLN_UP_B UP_EN VSSA VSS sg13_lv_nmos w=12u l=0.13u
 
-* kick request, KICK_B = NOT(ON (BLATE + WRITE WLATE))
-XK1 KICK_B ON VDD VDD sg13_lv_pmos w=2u l=0.13u
-XK2 KICK_B BLATE KP1 VDD sg13_lv_pmos w=2u l=0.13u
-XK3 KP1 WLATE VDD VDD sg13_lv_pmos w=2u l=0.13u
-XK4 KICK_B ON KN1 VSS sg13_lv_nmos w=2u l=0.13u
-XK5 KN1 BLATE VSSA VSS sg13_lv_nmos w=2u l=0.13u
-XK6 KN1 WLATE VSSA VSS sg13_lv_nmos w=2u l=0.13u
-XK7 KICK KICK_B VDD VDD sg13_lv_pmos w=2u l=0.13u
-XK8 KICK KICK_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
+* WLN output stage
+* 144u holds WLN within about 50 mV of VPP while 16 T2 channels couple in their SLB edges
+XNF WLN WLN_UP_B VPP VPP sg13_lv_pmos w=144u l=0.13u ng=18
+* thick, because the search edges couple WLN past VPP
+XND WLN WLN_DOWN VSSA VSS sg13_hv_nmos w=10u l=0.45u
 
-* WLN: hold, then release and kick
-* The pull-up lets go two gates before the kick plate rises, and its thick oxide keeps it
-* off with its drain above VDD.
-XN1 GN_B ON VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN2 GN_B KICK_B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN3 GN_B ON GN1 VSS sg13_lv_nmos w=1u l=0.13u
-XN4 GN1 KICK_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
-* 50 Ohm pull-up holds WLN at VDD while 16 T2 channels couple in the SLB edge
-XNU WLN GN_B VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
-XND WLN ON_B VSSA VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XNK1 PN KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNK2 PN KICK VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
-XNK3 PLATE_N PN VDD VDD sg13_lv_pmos w=6u l=0.13u
-XNK4 PLATE_N PN VSSA VSS sg13_lv_nmos w=3u l=0.13u
-* 200 fF kick on 290 fF of line, about 0.5 V at 1.2 V
-XCN WLN PLATE_N cap_cmim w=11.5u l=11.5u
-* clamp one PMOS threshold above VDD; it also takes the charge that 16 T2 channels couple in
-* when their SLB rises in a key-0 search
-XNC WLN VDD VDD WLN sg13_lv_pmos w=4u l=0.13u ng=2
+* The output gates' edges in the break-before-make gaps couple into the floating line.
+* 380 fF of MIM on each line holds that kick to where no device passes 1.65 V, at a third of
+* the rail charge that 1 pF would cost on every ACT edge.
+XCN WLN VSS cap_cmim w=16u l=16u
 
-* WLP_B: hold, then release and kick below ground
-XP1 GP_B ON VDD VDD sg13_lv_pmos w=1u l=0.13u
-XP2 GP_B KICK_B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XP3 GP_B ON GP1 VSS sg13_lv_nmos w=1u l=0.13u
-XP4 GP1 KICK_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
-XP5 GP GP_B VDD VDD sg13_lv_pmos w=2u l=0.13u
-XP6 GP GP_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
-* thick oxide, so the pull-down stays off with its drain below ground
-XPD WLP_B GP VSSA VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XPU WLP_B ON VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-* plate falls three gates after KICK, after the pull-down has let go
-XPK1 PQ1 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPK2 PQ1 KICK VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
-XPK3 PQ2 PQ1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPK4 PQ2 PQ1 VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
-XPK5 PLATE_P PQ2 VDD VDD sg13_lv_pmos w=4u l=0.13u
-XPK6 PLATE_P PQ2 VSSA VSS sg13_lv_nmos w=2u l=0.13u
-* 45 fF kick on 110 fF of line, about -0.45 V
-XCP PLATE_P WLP_B cap_cmim w=5.5u l=5.5u
-* clamp one NMOS threshold below ground
-XPC VSS VSS WLP_B VSS sg13_lv_nmos w=2u l=0.13u
+* WLP_B pull-up gate, XPU off once XNF is on, on once XPF is off
+* XPU's gate swings from ground to VDD, so its logic stays in the VDD domain. The devices
+* that read the VPP and VNN gate nodes are thick.
+XV1 XNF_ON_V WLN_UP_B VDD VDD sg13_hv_pmos w=4u l=0.4u
+XV2 XNF_ON_V WLN_UP_B VSSA VSS sg13_hv_nmos w=2u l=0.45u
+XV3 VP1 ON VDD VDD sg13_lv_pmos w=2u l=0.13u
+XV4 VP1 XNF_ON_V VDD VDD sg13_lv_pmos w=2u l=0.13u
+XV5 UP_OFF_B WLP_DOWN VP1 VDD sg13_hv_pmos w=4u l=0.4u
+XV6 UP_OFF_B ON VN1 VSS sg13_lv_nmos w=2u l=0.13u
+XV7 VN1 XNF_ON_V VSSA VSS sg13_lv_nmos w=2u l=0.13u
+XV8 UP_OFF_B WLP_DOWN VSSA VSS sg13_hv_nmos w=2u l=0.45u
+XV9 WLP_UP_B UP_OFF_B VDD VDD sg13_lv_pmos w=8u l=0.13u
+XV10 WLP_UP_B UP_OFF_B VSSA VSS sg13_lv_nmos w=4u l=0.13u
+XV11 PU_ON WLP_UP_B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XV12 PU_ON WLP_UP_B VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* write access
+* WLP_B pull-down gate, XPF on once XPU is off
+* Every NMOS on VNN is isolated, its p-well on VNN. The shifter sets once ON is high and XPU
+* is off and resets once either falls.
+XD1 DP1 ON_B VDD VDD sg13_lv_pmos w=4u l=0.13u
+XD2 DN PU_ON DP1 VDD sg13_lv_pmos w=4u l=0.13u
+XD3 DN_B ON VDD VDD sg13_lv_pmos w=4u l=0.13u
+XD4 DN_B WLP_UP_B VDD VDD sg13_lv_pmos w=2u l=0.13u
+XD5 DN DN_B VNN VNN sg13_lv_nmos w=0.5u l=0.5u
+XD6 DN_B DN VNN VNN sg13_lv_nmos w=0.5u l=0.5u
+XD7 DN DN_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XD8 DN_B DN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XD9 WLP_DOWN DN_B VDD VDD sg13_lv_pmos w=8u l=0.13u
+XD10 WLP_DOWN DN_B VNN VNN sg13_lv_nmos w=2u l=0.13u
+
+* WLP_B output stage
+* 96u holds WLP_B within about 50 mV of VNN while 17 T1 channels couple in their SL edges
+XPF WLP_B WLP_DOWN VNN VNN sg13_lv_nmos w=96u l=0.13u ng=12
+* thick, because the search edges couple WLP_B past VNN
+XPU WLP_B WLP_UP_B VDD VDD sg13_hv_pmos w=64u l=0.4u ng=8
+
+XCP WLP_B VSS cap_cmim w=16u l=16u
+
+* isolation of the VNN p-well
+XISO VNN VDD VSS isolbox w=16u l=16u
+
+* write access, WWL = SEL CLR
 XA1 WWL_B SEL VDD VDD sg13_lv_pmos w=1u l=0.13u
 XA2 WWL_B CLR VDD VDD sg13_lv_pmos w=1u l=0.13u
 XA3 WWL_B SEL AN1 VSS sg13_lv_nmos w=2u l=0.13u
@@ -104,11 +106,11 @@ XA4 AN1 CLR VSSA VSS sg13_lv_nmos w=2u l=0.13u
 XA5 WWL WWL_B VDD VDD sg13_lv_pmos w=4u l=0.13u
 XA6 WWL WWL_B VSSA VSS sg13_lv_nmos w=2u l=0.13u
 
-* feedback enable, only in search mode
-XF1 FB_B ACT VDD VDD sg13_lv_pmos w=1u l=0.13u
-XF2 FB_B FBE_IN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XF3 FB_B ACT FN1 VSS sg13_lv_nmos w=1u l=0.13u
-XF4 FN1 FBE_IN VSSA VSS sg13_lv_nmos w=1u l=0.13u
-XF5 FBE FB_B VDD VDD sg13_lv_pmos w=4u l=0.13u
-XF6 FBE FB_B VSSA VSS sg13_lv_nmos w=2u l=0.13u
+* feedback enable, FBE = ACT FBE_IN
+XE1 FBE_B ACT VDD VDD sg13_lv_pmos w=1u l=0.13u
+XE2 FBE_B FBE_IN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XE3 FBE_B ACT EN1 VSS sg13_lv_nmos w=1u l=0.13u
+XE4 EN1 FBE_IN VSSA VSS sg13_lv_nmos w=1u l=0.13u
+XE5 FBE FBE_B VDD VDD sg13_lv_pmos w=4u l=0.13u
+XE6 FBE FBE_B VSSA VSS sg13_lv_nmos w=2u l=0.13u
 .ends row_driver

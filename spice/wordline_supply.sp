@@ -1,0 +1,28 @@
+* Word-line supply
+.subckt wordline_supply EN READY VPP VNN VDD VSSA VSS
+
+XREF EN_B VREFP VREFN NBIAS STA VDDR VDD VSS wl_reference
+XDIV EN TAPP TAPD TAPN VPP VNN VDD VSS wl_dividers
+
+* comparators
+XCP VREFP TAPP REQP NBIAS VDDR VSS wl_comparator
+XCN TAPN VREFN REQN NBIAS VDDR VSS wl_comparator
+XCD VREFN TAPD OVER NBIAS VDDR VSS wl_comparator
+
+XCTL EN STA REQP REQN OVER EN_B RUNP RUNN DIS DIS_B READY VDD VSSA VSS wl_control
+XPP RUNP EN VPP VDD VSSA VSS wl_vpp_pump
+XPN RUNN VNN VDD VSSA VSS wl_vnn_pump
+XCL EN EN_B DIS DIS_B VNN VDD VSSA VSS wl_vnn_clamp
+
+* reservoirs, 200 pF each
+* An ACT edge draws about 7 pC from VPP and 6 pC from VNN through the eight row drivers.
+* VNN's reservoir returns to VDD, so a supply step carries VNN with it and the span holds.
+XRP1 VPP VSS cap_cmim w=182u l=182u
+XRP2 VPP VSS cap_cmim w=182u l=182u
+XRP3 VPP VSS cap_cmim w=182u l=182u
+XRP4 VPP VSS cap_cmim w=182u l=182u
+XRN1 VNN VDD cap_cmim w=182u l=182u
+XRN2 VNN VDD cap_cmim w=182u l=182u
+XRN3 VNN VDD cap_cmim w=182u l=182u
+XRN4 VNN VDD cap_cmim w=182u l=182u
+.ends wordline_supply
