@@ -16,6 +16,64 @@ Pin not seen during gmin stepping
    operating point of a column of cells, the pin was not applied and MTJs started at 0.5 or in
    the wrong state. The pin now also holds while ``$abstime`` is zero.
 
+Sensing margin
+--------------
+
+The sensing margin is the lowest miss level less the highest match level at INV1's input,
+don't-care included, taken where the search line starts to fall. Its ceiling in the weak
+polarity is about V_span / 6, and V_span shrinks with the word-line levels, which the 1.65 V gate
+limit fixes. You can read each attempt below as one full run of the cell testbench at each of the
+five corners, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 30
+
+   * - attempt
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - what limited it
+   * - 1. First landing: word lines kicked by a capacitor and left floating (cell testbench of
+       that landing)
+     - 48
+     - 9
+     - 84
+     - 63
+     - -8
+     - The search-line edges coupled into the floating lines, so the key-0 levels moved with
+       the key and sat on INV1's trip point. 3 to 6 wrong decisions at ss, sf and ff.
+   * - 2. T1 16 um and T2 8 um, a CMOS INV1 of 2 and 0.5 um, the word lines held at 1.58 V by
+       stiff sources (a copy of the cell testbench outside the project, run before the supply
+       existed)
+     - 96
+     - 98
+     - 86
+     - 100
+     - 113
+     - The key-0 gap of 100 to 120 mV, and INV1's trip point, which moves by about 90 mV
+       between sf and fs. 3 key-0 misses read as matches at ss, ff and sf.
+   * - 3. T2 in an isolated p-well tied to its source, INV1 with a replica-biased pull-up, the
+       feedback enabled after INV1 has decided, the row driver on rails at 1.55 V taken from the
+       supply's reservoirs (the project's cell testbench)
+     - 142
+     - 139
+     - 146
+     - 125
+     - 86
+     - At fs the don't-care level with VF held sits close to the trip point, so its feedback
+       starts late and the final don't-care level stays high. No wrong decision at any corner.
+
+In sign-off, with 30 mismatch samples at each corner and temperature end, the worst margin
+was 78.9 mV, 2 of 296 runs decided a cell wrong (ff and fs, both at -40 C), and 4 runs stopped
+in the operating point at -40 C in the row driver's isolation diode. The margin stays below the
+specification's 150 mV at every corner, and the row stands on the pending list with its best
+figure. The remaining room lies in the rail level (each 30 mV of VNN
+span moved the tt margin by about 25 mV in the third attempt's runs) and in the drops on the
+search path.
+
 Cell
 ----
 
@@ -31,6 +89,41 @@ Weak-polarity levels with one trip point
    narrowed to 4 um and T2 widened to 6 um, which lowers the strong levels and raises the weak
    miss level. The combined margin with ideal boosted gates rose to 165 mV at tt.
 
+T2's body effect in the weak polarity
+   In key 0 T2 is a source follower with its source about 1 V above the substrate, so its
+   threshold rises by about 0.1 V and the key-0 span shrinks by as much. T2 now sits in an
+   isolated p-well tied to B2T, its own source in that polarity, which raised the tt margin
+   from about 96 to about 140 mV in runs with stiff word lines. Each cell carries one isolbox,
+   which leaks about 22 pA at 1.32 V and 105 C.
+
+INV1's trip point moves with the NMOS-to-PMOS skew
+   With T1 at 16 um the gap between the highest match and the lowest miss sat at 0.55 to 0.59
+   of VDD - VSSA at every corner, but a CMOS INV1 tripped 80 to 90 mV higher at sf than at fs,
+   against a gap of 90 to 120 mV, and no sizing placed it inside the gap at both. INV1's pull-up
+   is now a PMOS current source whose gate VBP comes from a replica of INV1 (trip bias block),
+   biased at 0.535 VDD by an rhigh divider. The trip point then follows the divider's ratio,
+   0.554 to 0.563 VDD over the corners in DC runs.
+
+Replica bias in triode
+   The first replica, 1 um of PMOS at 0.5 um against 2 um of NMOS at 0.3 um, pulled VBP down
+   to 70 mV, so every INV1 pull-up was fully on and the key-0 don't-care cells read as misses
+   at tt. The replica's PMOS now has twice the NMOS's width at a shorter length, which keeps VBP
+   near 0.47 V at tt.
+
+Trip bias held while VSSA rises
+   VBP carries 3 pF to VDD, because the INV1 edges of a whole window would otherwise couple
+   into it. The mirror then holds the pull-up current of the idle state through the window, so
+   the trip point rises one for one with VSSA, which reaches 60 to 100 mV during a search.
+   The levels move with VSSA by about 0.45 of its rise, so the divider was set 0.04 lower than
+   the gap's centre in the VSSA frame.
+
+Feedback enabled before INV1 has decided
+   With FBE at the fourth stage of the window chain the NAND saw X1 still high in every cell
+   when it was enabled, pulled VF to SL and lowered each weak key-0 miss toward the match
+   level. At ss, sf and ff three misses read as matches. FBE_IN is now EVAL delayed by four
+   long-channel stages, 0.24 to 0.54 ns after SLB at the cells, so the loop only reinforces a
+   decision that INV1 has made.
+
 Row driver
 ----------
 
@@ -42,13 +135,38 @@ Floating word lines pick up the search-line edges
    threshold above VDD held WLN only to 2.0 V. Delaying the kick until the search lines have
    switched lets the pull-up take the coupled charge, which brought WLN to 1.84 V, but the falling
    SL edge at the end of a key-1 window still takes WLP_B to -0.70 V. The boost depends on the key,
-   so the word lines must stay driven through the window, from boosted rails that are shared by
-   the rows and stiff against the coupled charge. This is not built yet.
+   so the word lines are now driven through the window from the shared rails VPP and VNN.
 
 Clamp one threshold above VDD
    A diode-connected PMOS from WLN to VDD limits the line to VDD plus one threshold, which grows
    with the supply. At ss, 1.32 V and -40 C the cell bench measured 1.87 V of gate-source voltage
    on T2, over the 1.65 V limit.
+
+Step to VDD and ground lost on ACT edges
+   The first driver on the rails stepped WLN to VDD and WLP_B to ground before switching to
+   the rails, with 127 devices. The step pulse was lost in the thick level shifter at ss, and
+   most of the VPP charge on each ACT edge was the 144 um pull-up's own channel charge anyway.
+   The step was removed, which left 68 devices.
+
+Shifter nodes coupled past their rails
+   The gate edges of the input devices coupled the level shifters' nodes up to 0.33 V past
+   VPP and VNN, which put 1.7 to 1.9 V on thin devices. Cross-coupled holders, thick devices
+   on the small VPP nodes and a rail level of 1.55 V in place of 1.58 V bring the worst thin
+   device to 1.634 to 1.641 V in the row-driver testbench.
+
+Line floating in the break-before-make gap
+   With each line's pull-up and pull-down switched in turn, WLN floated for a moment and
+   followed WLP_B's edge through the cells down to -0.2 V. The two lines are now sequenced so
+   that each swings only while the other is driven, and each carries 380 fF of MIM. 1 pF held
+   the kick as well but drew 2.5 pC per row from each rail on every ACT edge, against 1.5 pC
+   now. Below 380 fF the worst device passed 1.65 V again.
+
+Row-driver current counted twice
+   The row-driver testbench sums the magnitudes of the currents from VDD, VPP and VNN, so the
+   leakage from VDD or VPP into VNN is counted twice. At ff, 1.32 V, 105 C it reads 2820 nA,
+   while VDD and VPP together deliver 2020 nA against the 2190 nA that the off devices leak at
+   full drain bias. The project row bounds the summed figure at 5 uA, well below the 1 mA that a
+   forward-biased junction drew in the first landing.
 
 Cell bench with one column of row drivers
    The first cell bench gave each of its eight rows a row driver, so the timing block and eight
@@ -56,6 +174,48 @@ Cell bench with one column of row drivers
    virtual ground rose by 110 mV and a run took two minutes. In a search every row is driven
    alike, so one row driver now serves both columns' cells with a seventeenth cell of load, and
    the timing block and row driver return through a full footer of their own. A run takes 17 s.
+
+Word-line supply
+----------------
+
+Output switches' n-well below VPP
+   The VPP pump's output switches had their n-well on whichever flying node was higher. While
+   the pump idled, both flying nodes sat at VDD and the well floated below VPP, so the switches'
+   drains leaked VPP into it, and the supply's operating point did not converge with the
+   reservoirs at their levels. The n-well now sits on VPP.
+
+Rail level against its error budget
+   The supply's untrimmed reference spreads -1.1 to +1.6 % (VPP) and -1.2 to +3.1 % (the VNN
+   span) over the corners and both temperature ends, the start-up overshoots by about 30 mV,
+   and a step from 1.08 to 1.32 V lifts VPP by about 60 mV. At 1.58 V these add up to about
+   1.68 V, so the level was set to 1.55 V. The rails testbench at tt, -40 C then read 1.5625 V
+   for VPP and 1.5475 V for the span.
+
+Awake operating point
+   With the reservoirs at their levels, the supply's operating point in the awake state
+   converges at some corners and not at others, because the bandgap, the latches and the
+   pumps' flying nodes give it several solutions. The cell, word and energy testbenches
+   therefore take the rails from the supply's reservoirs alone, charged to their levels. Over
+   their runs the supply's bias-good delay would keep its pumps idle in any case.
+
+Supply step stalls the simulator
+   A step from 1.08 to 1.32 V in 20 ns stopped ngspice in the VNN pump's isolation diode at tt,
+   105 C and at ss, -40 C. The rails testbench now ramps the step over 100 ns.
+
+READY set before the rails
+   The delay chain that holds READY back while the reference settles was precharged in sleep,
+   and the VPP tap's capacitive divider carried its sleep charge past EN. READY rose while VPP
+   was still 1.31 V at ff, -40 C. The chain is gated by EN, the VPP divider is resistive, and a
+   latch must first see each rail short before it may report it reached.
+
+VNN limit cycle
+   With slow taps and a strong clamp, VNN cycled between spans of 1.3 and 1.78 V. The
+   capacitive divider's ratio was matched to the resistive one and the clamp weakened.
+
+VPP pump stalled at ss
+   The thick-oxide gate boost of the charge switches swung only from 0.6 to 1.5 V at ss,
+   -40 C, so the pump stalled. Isolated thin NMOS charge switches with a small doubler for
+   their gates fixed it.
 
 Testbenches
 -----------
@@ -72,10 +232,33 @@ Levels sampled while the drivers switch
    the column driver were discharging into the virtual ground, which rose by 110 mV. The levels
    are now sampled when EVAL starts to fall (0.95 VDD).
 
+Negative values in compose
+   ``compose v values 1 -2`` reads ``1 -2`` as one expression, -1. Every maximum or minimum of
+   values that can be negative is now taken by arithmetic on vectors.
+
 Control-section syntax
    ``>`` in an ngspice control line is an output redirection, so a vector comparison silently
    wrote a file. The benches use ``gt`` and ``lt``. A ``.param`` is not a vector in the control
    section, so the supply is read back from ``v(vdd)``.
+
+Timing
+------
+
+Window against latency over the corners
+   The window must cover the column drivers' delay and the slowest one-bit miss with 0.3 ns to
+   spare at every corner and stay under 1.5 ns. An inverter chain varies 2.2 to 2.5 times from
+   ff, -40 C to ss, -40 C, while the delay and latency that it must cover vary about 1.9 times,
+   so a chain long enough at ff passed 1.5 ns at ss. An rppd RC stage read by an inverter that
+   is skewed toward its NMOS trips near Vtn, which makes it longer at ff than at ss. Six stages
+   and that RC stage give 0.81 ns at ff and 1.48 ns at ss in the cell testbench. A stage read
+   near VDD - |Vtp| on a rising edge was tried as well and gave less slack at ss, 105 C and ff.
+   In sign-off the word testbench reads 0.134 ns of slack at sf, 105 C, 0.19 ns at sf, -40 C
+   and 0.25 ns at ff, and 0.30 ns or more elsewhere.
+
+Search energy with the longer window
+   The window now covers the latency, so it is 1.0 ns at tt instead of 0.67 ns, and each
+   cell's divider current flows 50 % longer. With INV1's reference current in every missing
+   cell the energy testbench reads 473 fJ per bit at tt, over the 400 fJ of the specification.
 
 Periphery
 ---------
@@ -120,16 +303,25 @@ Whole-core runs too slow for sign-off
    about 12 ns of simulated time per minute at tt during the writes, so its 1.9 us sequence
    would take over two hours. A smoother MTJ flip (a 100 ps state time constant in place of
    20 ps) removed the sub-picosecond steps at each flip but not the cost of each time point.
-   The macro and powercycle benches stop at their 10-minute limit and their rows stay open.
+   The macro and powercycle benches stop at their time limit and their rows stay open.
 
 Word bench at the slow corners
-   At ss and sf the word bench saw no miss at all within the window, and at tt and ff the
-   weak-polarity miss at column 15 was not seen. Only fs gave a latency for both polarities
-   (0.90 ns). The cause is not isolated yet beyond the weak-polarity levels above.
+   At ss and sf the first word bench saw no miss at all within the window, and at tt and ff
+   the weak-polarity miss at column 15 was not seen, because the key-0 levels sat on INV1's
+   trip point. With the rails and the rebuilt decision path every one-bit miss is seen. The
+   bench now starts awake and runs only its three searches, 65 ns in all.
+
+Standby current over its limit
+   The standby testbench now starts from the sleep operating point of the whole core and reads
+   215 nA at ff, 1.32 V, 105 C, of which the footer takes 61 nA. The first landing read 182 nA
+   after a 4 us drift. The rest has grown with the row drivers' large devices, the isolated
+   wells and the supply, and it is not broken down by block yet.
 
 Corner crossings, run once
-   The cell bench was run once by hand, without mismatch, at ss, 1.08 V, -40 C (margin 9 mV,
-   strong polarity 126 mV, weak 64 mV, 6 wrong decisions), ff, 1.32 V, 105 C (84 mV, 3 wrong
-   decisions, 1.73 V of gate-source voltage), sf, 1.08 V, 105 C (63 mV, 6 wrong decisions) and
-   fs, 1.08 V, -40 C (-8 mV, no wrong decision). Each case is a row of the sign-off
-   configuration or stands on the pending list.
+   With the first landing's word lines the cell bench was run once by hand, without mismatch,
+   at ss, 1.08 V, -40 C (margin 9 mV, strong polarity 126 mV, weak 64 mV, 6 wrong decisions),
+   ff, 1.32 V, 105 C (84 mV, 3 wrong decisions, 1.73 V of gate-source voltage), sf, 1.08 V,
+   105 C (63 mV, 6 wrong decisions) and fs, 1.08 V, -40 C (-8 mV, no wrong decision). The
+   crossings have not been run again on the present design; with it the cell bench at ss,
+   1.32 V, -40 C gave 124 to 126 mV and no wrong decision in runs with stiff 1.58 V word lines
+   outside the project.

@@ -168,8 +168,8 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
      - A
      - Word lines are driven in every state from the shared regulated rails VPP and VNN
        (``wordline_supply``, ``row_driver``).
-     - ``rails`` testbench with every key bit 0, every key bit 1 and alternating keys;
-       ``cell`` testbench at every corner. Fixed.
+     - ``rails`` testbench with every key bit 0, every key bit 1 and alternating keys (9 to
+       26 mV); ``cell`` testbench at every corner. Fixed for the search trains.
    * - R11
      - At the 1.65 V gate limit the MTJs see at most 3.2 V - VDD - Vtn - \|Vtp\| in key 0, so
        the key-0 gap is bound near V_span / 6.
@@ -193,8 +193,9 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
      - Every lv device on VPP, VNN, WLN or WLP_B stays within 1.65 V, or is thick oxide. The
        rails sit at 1.55 V from VSS and from VDD, which leaves 100 mV for their error and for
        the edges that couple into the level shifters.
-     - Project rows ``gate_stress`` (select pairs, ``cell``), ``row_driver_stress`` (every
-       row-driver device in every state) and ``rails_device_stress`` (the supply).
+     - Project rows ``gate_stress`` (select pairs, ``cell``) and ``row_driver_stress`` (every
+       row-driver device in every state), both met. ``rails_device_stress`` (the supply) is open
+       at 1.716 V.
    * - R14
      - The decision count compared INV1's output with VDD/2 at one instant and read 0 errors
        while every key-0 miss kept its match line high.
@@ -202,13 +203,14 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
      - Each cell's decision is read at its MATCH output, through the output isolation, late in
        the search.
      - Project row ``cell_decisions``, 30 samples at every corner and both temperature ends.
+       0 errors without mismatch; open with 2 of 296 mismatch runs wrong.
    * - R15
      - The window closed 20 ps before the sense output of a one-bit miss at tt.
      - A
      - The window is six gate stages and an rppd RC stage read by an NMOS-skewed inverter,
        which varies less over the corners than a gate chain.
      - Project row ``window_slack`` on the ``word`` testbench, at least 0.3 ns at every corner
-       and both temperature ends.
+       and both temperature ends. Open at sf (0.134 ns) and ff (0.25 ns).
    * - R16
      - The whole-core testbench slept for one clock, so the first search after a real wake never
        ran, and the controller's wake wait was shorter than the footer's ramp at ss.
@@ -241,7 +243,7 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
      - A
      - INV1's pull-up is a current source mirrored from a replica biased at 0.535 VDD
        (``trip_bias``), so its trip no longer moves with the NMOS-to-PMOS skew.
-     - Project row ``cell_decisions``.
+     - Project row ``cell_decisions`` (above).
    * - R21
      - A regulated search-line supply of 0.95 to 1.05 V reached at most 110 mV with ideal
        sources.
@@ -265,7 +267,8 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
        cutting the first search after a write.
      - A
      - READY is latched until EN falls; the reservoirs take the edge.
-     - ``rails`` testbench with ACT edges and all-word write pulses.
+     - ``rails`` testbench with ACT edges and all-word write pulses. READY holds; the rails
+       move 56 to 110 mV, which stands open in ``rails_stability``.
    * - F4
      - The whole-core sequence as first planned is over 1.5 us.
      - A

@@ -1,10 +1,11 @@
 NVTCAM core input gate testbench
-* The gate passing a search and two write pulses, then GOOD falling and RST rising with every
+* The gate passing a search and two write pulses, then SUPPLY_OK falling and RST rising with every
 * input high. SRCH_G drives the timing block, the other outputs eight row-driver inputs.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .param vdd=1.2
 .include ../../spice/core_gate.sp
 .include ../../spice/timing.sp
@@ -20,21 +21,23 @@ VSRCH SRCH_S 0 pwl(0 0 4n 0 4.05n {vdd} 8n {vdd} 8.05n 0 20n 0 20.05n {vdd})
 VSET SET_S 0 pwl(0 0 10n 0 10.05n {vdd} 13n {vdd} 13.05n 0 20n 0 20.05n {vdd})
 VCLR CLR_S 0 pwl(0 0 15n 0 15.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd})
 VGOOD GOOD_S 0 pwl(0 {vdd} 24n {vdd} 24.05n 0 30n 0 30.05n {vdd})
+VREADY READY_S 0 {vdd}
 VRST RST_S 0 pwl(0 0 36n 0 36.05n {vdd})
 RACT ACT_S ACT 300
 RSRCH SRCH_S SRCH 300
 RSET SET_S SET 300
 RCLR CLR_S CLR 300
-RGOOD GOOD_S GOOD 300
+RGOOD GOOD_S SUPPLY_OK 300
+RREADY READY_S READY 300
 RRST RST_S RST 300
 
 * device under test
-XG ACT SRCH SET CLR GOOD RST ACT_G SRCH_G SET_G CLR_G VDD VSSA VSS core_gate
+XG ACT SRCH SET CLR SUPPLY_OK READY RST ACT_G SRCH_G SET_G CLR_G GOOD VDD VSSA VSS core_gate
+XWGOOD GOOD VSS cparasitic c=10f
 
 * next stages: the timing block with its output loads, and eight row-driver inputs per line
-XT SRCH_G PRE_B EVAL BOOST FBE_IN VDD VSSA VSS timing
+XT SRCH_G PRE_B EVAL FBE_IN VDD VSSA VSS timing
 XWEVAL EVAL VSS cparasitic c=260f
-XWBOOST BOOST VSS cparasitic c=180f
 XWFBE FBE_IN VSS cparasitic c=180f
 XWPRE PRE_B VSS cparasitic c=35f
 XWSRCH SRCH_G VSS cparasitic c=5f
@@ -44,7 +47,7 @@ XWCLR CLR_G VSS cparasitic c=180f
 
 .control
 set num_threads=1
-save v(vdd) v(act) v(srch) v(set) v(clr) v(good) v(rst)
+save v(vdd) v(act) v(srch) v(set) v(clr) v(supply_ok) v(good) v(rst)
 + v(act_g) v(srch_g) v(set_g) v(clr_g) v(eval)
 + i(vact) i(vsrch) i(vset) i(vclr) i(vgood) i(vrst)
 tran 5p 40n
@@ -64,11 +67,11 @@ meas tran tsf trig v(srch) val=$&half fall=1 targ v(srch_g) val=$&half fall=1
 meas tran tt1 trig v(set) val=$&half rise=1 targ v(set_g) val=$&half rise=1
 meas tran tc trig v(clr) val=$&half rise=1 targ v(clr_g) val=$&half rise=1
 
-* GOOD falling with every input high
-meas tran tga trig v(good) val=$&half fall=1 targ v(act_g) val=$&half fall=1 td=22n
-meas tran tgs trig v(good) val=$&half fall=1 targ v(srch_g) val=$&half fall=1 td=22n
-meas tran tgt trig v(good) val=$&half fall=1 targ v(set_g) val=$&half fall=1 td=22n
-meas tran tgc trig v(good) val=$&half fall=1 targ v(clr_g) val=$&half fall=1 td=22n
+* SUPPLY_OK falling with every input high
+meas tran tga trig v(supply_ok) val=$&half fall=1 targ v(act_g) val=$&half fall=1 td=22n
+meas tran tgs trig v(supply_ok) val=$&half fall=1 targ v(srch_g) val=$&half fall=1 td=22n
+meas tran tgt trig v(supply_ok) val=$&half fall=1 targ v(set_g) val=$&half fall=1 td=22n
+meas tran tgc trig v(supply_ok) val=$&half fall=1 targ v(clr_g) val=$&half fall=1 td=22n
 
 * RST rising with every input high
 meas tran tra trig v(rst) val=$&half rise=1 targ v(act_g) val=$&half fall=1 td=34n

@@ -1,10 +1,11 @@
 NVTCAM window timing testbench
 * The timing block driving its real loads: 17 column drivers on EVAL, 8 match-line senses on
-* PRE_B, and the row-driver inputs on BOOST and FBE_IN.
+* PRE_B, and the row-driver inputs on FBE_IN.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .param vdd=1.2
 .include ../../spice/timing.sp
 .include ../../spice/column_driver.sp
@@ -20,7 +21,7 @@ VSRCH SRCH_S 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0)
 RSRCH SRCH_S SRCH 300
 
 * device under test
-XT SRCH PRE_B EVAL BOOST FBE_IN VDD VSSA VSS timing
+XT SRCH PRE_B EVAL FBE_IN VDD VSSA VSS timing
 
 * EVAL: 17 column drivers searching key 1, and the row wire
 XD0 EVAL VSS VSS VDD VSS SL0 SLB0 WBL0 VDD VSSA VSS column_driver
@@ -61,28 +62,25 @@ XWML6 ML6 VSS cparasitic c=50f
 XWML7 ML7 VSS cparasitic c=50f
 XWPRE PRE_B VSS cparasitic c=20f
 
-* BOOST and FBE_IN: 8 row-driver inputs of about 20 fF each, and the wire
-XWBOOST BOOST VSS cparasitic c=180f
+* FBE_IN: 8 row-driver inputs of about 20 fF each, and the wire
 XWFBE FBE_IN VSS cparasitic c=180f
 
 .control
 set num_threads=1
-save v(vdd) v(srch) v(pre_b) v(eval) v(boost) v(fbe_in) v(sl0) v(slb0) i(vsrch)
+save v(vdd) v(srch) v(pre_b) v(eval) v(fbe_in) v(sl0) v(slb0) i(vsrch)
 tran 5p 13n
 
 let vsup = v(vdd)[0]
 let half = vsup / 2
 
 * absent until measured, since a failed meas keeps the old value
-foreach name tw tpr tev tbo tfb tfbf tbw tpf tre tfe qs
+foreach name tw tpr tev tfb tfbf tpf tre tfe qs
   let $name = -1e9
 end
 
 meas tran tw trig v(eval) val=$&half rise=1 targ v(eval) val=$&half fall=1
-meas tran tbw trig v(boost) val=$&half rise=1 targ v(boost) val=$&half fall=1
 meas tran tpr trig v(srch) val=$&half rise=1 targ v(pre_b) val=$&half rise=1
 meas tran tev trig v(srch) val=$&half rise=1 targ v(eval) val=$&half rise=1
-meas tran tbo trig v(srch) val=$&half rise=1 targ v(boost) val=$&half rise=1
 meas tran tfb trig v(eval) val=$&half rise=1 targ v(fbe_in) val=$&half rise=1
 meas tran tfbf trig v(eval) val=$&half fall=1 targ v(fbe_in) val=$&half fall=1
 meas tran tpf trig v(srch) val=$&half fall=1 targ v(pre_b) val=$&half fall=1
@@ -98,10 +96,6 @@ if tw > -1e8
   let window_ns = tw * 1e9
   print window_ns
 end
-if tbw > -1e8
-  let boost_window_ns = tbw * 1e9
-  print boost_window_ns
-end
 if tpr > -1e8
   let srch_to_pre_b_ns = tpr * 1e9
   print srch_to_pre_b_ns
@@ -109,10 +103,6 @@ end
 if tev > -1e8
   let srch_to_eval_ns = tev * 1e9
   print srch_to_eval_ns
-end
-if tbo > -1e8
-  let srch_to_boost_ns = tbo * 1e9
-  print srch_to_boost_ns
 end
 if tfb > -1e8
   let eval_to_fbe_ns = tfb * 1e9

@@ -8,9 +8,9 @@ with body-bias feedback ("A High-Speed Robust NVM-TCAM Design Using Body Bias Fe
 3.3), carried to the 1.2 V sg13_lv devices. The macro runs from one supply of 1.08 to 1.32 V over
 -40 to 105 C.
 
-This is a first cut. Every block exists as transistors and every row of the specification has a
-testbench, but several rows are not met yet. The list of what is open is `signoff/pending`, which
-CI prints.
+This is the second cut. Every block exists as transistors, the word lines are driven from
+regulated rails, and every row of the specification has a testbench, but several rows are not
+met yet. The list of what is open is `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -18,58 +18,72 @@ CI prints.
  host ── controller (rtl/, SystemVerilog, 100 MHz) ──────────────────────────────┐
            SLEEP ACT SRCH SET CLR SEL[7:0] D1[16:0] D0[16:0]        MATCH[7:0] GOOD │
  ┌──────────────────────────────────── core (spice/) ────────────────────────────┼─┐
- │ core_gate ── timing ── PRE_B EVAL BOOST FBE_IN                                 │ │
+ │ supply_monitor ── SUPPLY_OK ── wordline_supply ── READY, VPP, VNN              │ │
+ │ core_gate (GOOD = SUPPLY_OK READY) ── timing ── PRE_B EVAL FBE_IN              │ │
  │    │            │                                                             │ │
- │ row_driver ×8  column_driver ×17 ── SL SLB WBL                                  │ │
- │    │ WLN WLP_B WWL WWL_B FBE      │                                            │ │
+ │ row_driver ×8 on VPP/VNN    column_driver ×17 ── SL SLB WBL                    │ │
+ │    │ WLN WLP_B WWL WWL_B FBE      │                  trip_bias ── VBP           │ │
  │ array: word ×8 = cell ×17 + match_sense, 272 MTJs ── MISS[7:0] ── sleep_switch ─┘ │
- │ supply_monitor ── GOOD          footer (VSSA to VSS), output isolation           │
+ │ footer (VSSA to VSS), output isolation                                            │
  └──────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 | block | file | what it does |
 |---|---|---|
-| cell | spice/cell.sp | select pair T1 (PMOS, own n-well) and T2 (NMOS), write gate to MID, two-inverter buffer, match-line pull-down, NAND3 feedback on T1's well |
+| cell | spice/cell.sp | select pair T1 (PMOS, own n-well, 16 um) and T2 (NMOS, 8 um, isolated p-well tied to its source), write gate to MID, INV1 with a current-source pull-up from VBP, INV2, match-line pull-down, NAND3 feedback on T1's well |
+| trip_bias | spice/trip_bias.sp | replica of INV1 biased at 0.535 VDD, which sets every INV1's trip point |
 | match_sense | spice/match_sense.sp | match-line precharge and sense inverter |
 | column_driver | spice/column_driver.sp | SL = (EVAL + SET) D1, SLB = EVAL D0 + CLR (D1 + D0), WBL = CLR D0 |
-| row_driver | spice/row_driver.sp | word-line select, WLN boosted above VDD and WLP_B below ground in the window and the write pulses, write gate, feedback enable |
-| core_gate | spice/core_gate.sp | blocks ACT, SRCH, SET and CLR while GOOD is low or RST is high |
-| timing | spice/timing.sp | precharge release, evaluation window, boost and feedback enable from SRCH |
+| row_driver | spice/row_driver.sp | WLN between VPP and ground, WLP_B between VDD and VNN, through level shifters, sequenced so that no line floats; write gate and feedback enable |
+| wordline_supply | spice/wordline_supply.sp and spice/wl_*.sp | bandgap reference, VPP and VNN charge pumps with their comparators and 200 pF reservoirs, VNN regulated from both sides, READY latched until EN falls |
+| core_gate | spice/core_gate.sp | GOOD = SUPPLY_OK and READY; blocks ACT, SRCH, SET and CLR while GOOD is low or RST is high |
+| timing | spice/timing.sp | precharge release, evaluation window (six gates and an RC stage), feedback enable after INV1 has decided |
 | sleep_switch | spice/sleep_switch.sp | thick-oxide footer, its slew-limited gate driver, always-on output isolation |
-| supply_monitor | spice/supply_monitor.sp | lowers GOOD below a trip point between 0.85 and 1.0 V |
-| word, array, core | spice/word.sp, array.sp, core.sp | hierarchy, written by scripts/gen_hierarchy.py |
+| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.85 and 1.0 V |
+| word, array, core | spice/word.sp, array.sp, core.sp | hierarchy, written by scripts/gen_hierarchy.py; core.sp holds the search path (core_path) and the core with its supply |
 | MTJ | va/mtj.va, spice/mtj_bench.sp | Verilog-A bench model: 2 kOhm and 4 kOhm, 70 uA and 40 uA critical currents, 3 ns switching time |
 | controller | rtl/ | search, write (clear valid, set data, clear data, set valid), invalidate, init, sleep, wake, abort on GOOD loss |
+
+The rails sit 1.55 V above VSS (VPP) and 1.55 V below VDD (VNN), which leaves 100 mV of the
+process's 1.65 V for the reference's untrimmed spread, the pumps' ripple and the edges that
+couple into the row drivers' level shifters.
 
 ## Results
 
 Figures from the transistor schematics with estimated wire loads (no layout is extracted yet),
-each with the bench and the corner of the run that made it. "By hand" means one run of the
-bench's deck at that corner without mismatch, outside sign-off.
+each with the testbench and the corners of the run that made it. Unless a row says otherwise,
+the figure comes from the clean-clone sign-off run described below (`signoff run`, every
+corner, both temperature ends where the row asks for them, 30 mismatch samples on the cell
+rows). "By hand" means one run of the testbench's deck without mismatch, outside sign-off.
 
-| figure | limit | value | bench, corner |
+| figure | limit | value | testbench, corners |
 |---|---|---|---|
-| sensing margin, both polarities | at least 150 mV | 48 mV (strong polarity alone 146 mV, weak alone 78 mV, 44 mV with VF held) | cell, tt, by hand |
-| sensing margin, both polarities | at least 150 mV | 9 mV (strong 126 mV, weak 64 mV) | cell, ss, -40 C, by hand |
-| wrong cell decisions | 0 | 0 at tt and fs, 3 at ff, 6 at ss and sf | cell, by hand |
-| largest select gate-source voltage | at most 1.65 V | 1.65 V at tt by hand, 1.73 to 1.84 V at ss and ff, 1.32 V | cell, tt by hand, ss and ff in sign-off |
-| one-bit miss latency, strong polarity | at most 2 ns | 0.61 ns at -40 C, 0.83 ns at 105 C | word, tt |
-| one-bit miss latency, both polarities | at most 2 ns | 0.90 ns at fs, -40 C; at tt the weak-polarity miss at column 15 is not seen | word, every corner |
-| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.4 mV over the window | word, tt and ff |
-| search energy, every key bit 1 | at most 400 fJ per bit | 324 fJ (41.5 pJ per search over 128 bits) | energy, tt |
-| power at 10 million searches per second | at most 1 mW | 0.42 mW (core alone) | energy, tt |
-| standby current, array gated off | at most 200 nA | 182 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 121 nA) | standby, ff, 1.32 V, 105 C |
-| search errors, write errors, flipped MTJs | 0 | not measured: the run does not finish | macro, tt |
-| MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, tt |
+| sensing margin, both polarities | at least 150 mV | 78.9 mV over 296 mismatch runs; without mismatch 86 mV at fs, -40 C and 105 to 146 mV elsewhere | cell, every corner |
+| wrong decisions at MATCH | 0 | 0 without mismatch at every corner; 2 of 296 mismatch runs wrong (ff and fs, -40 C) | cell, every corner |
+| largest gate-source voltage of the select pairs | at most 1.65 V | 1.551 to 1.566 V | cell, every corner |
+| largest voltage on a row-driver device | at most 1.65 V | 1.616 to 1.641 V | row_driver, every corner |
+| row-driver supply current, worst state | at most 5000 nA | 2820 nA (2020 nA from VDD and VPP, against 2190 nA of off current) | row_driver, ff, 1.32 V, 105 C |
+| one-bit miss latency, worst of both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.78 ns (ss, 105 C) | word, every corner |
+| window slack over the slowest one-bit miss | at least 0.3 ns | 0.134 ns at sf, 105 C; 0.30 to 0.53 ns at tt, ss and fs | word, every corner |
+| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.40 mV | word, ff |
+| EN to READY | at most 1000 ns | 183 ns (ff, -40 C) to 878 ns (ss, 105 C) | rails, every corner |
+| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 110.1 mV, set by the write pulse and the ACT edges; search trains 9 to 26 mV | rails, every corner |
+| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.716 V | rails, every corner |
+| search energy, every key bit 1 | at most 400 fJ per bit | 472.5 fJ (60.5 pJ per search over 128 bits) | energy, tt |
+| power at 10 million searches per second | at most 1 mW | 0.68 mW (search path; the supply's idle 37 to 41 uA is not in it) | energy, tt |
+| standby current, array gated off | at most 200 nA | 214.9 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 154 nA) | standby, ff, 1.32 V, 105 C |
+| search errors, write errors, flipped MTJs | 0 | not measured: the run does not finish | macro, every corner |
+| MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, every corner |
+
+The word-line rails in the cell, word and energy testbenches are the supply's own reservoirs,
+charged to their levels, because the supply's operating point in the awake state does not
+converge at every corner (Design notes, section Word-line supply). The rails testbench shows
+the supply's start-up and regulation.
 
 The controller's own testbench (Icarus) passes with 0 failures and 0 unknown outputs after reset
 (`make rtl-test`). The MTJ model flips after 3.08 ns at a constant current above either critical
 current, holds at 60 uA, and holds through twenty 1.5 ns pulses of 150 uA at 50 MHz
 (`benches/mtj.sp`, run by `make unit`).
-
-The weak search polarity (key bit 0) is the open design problem. The boosted word lines float
-during the window, and the select transistors' channels couple every search-line edge into them,
-so the boost depends on the key. The design notes (section Row driver) have the details.
 
 ## Sign-off
 
@@ -85,14 +99,14 @@ of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run end
 | `make test` | what CI runs: the build, the generator and controller tests, then sign-off |
 | `make demo` | the whole-core bench with its controller at tt |
 | `make generate` | rewrites the generated netlists and decks |
-| `signoff sim signoff/nvtcam.toml BENCH --corner tt` | one bench at one corner |
+| `signoff sim signoff/nvtcam.toml BENCH --corner tt --samples 0` | one testbench at one corner |
 
 Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian.
 
-`.ci/run` on a clean clone took 45 minutes on 8 cores (2,696 s), of which sign-off took 2,692 s
-and ended SIGNOFF OPEN. The macro and powercycle benches used their whole time limit there
-without finishing. The plan's budget is 35 minutes, and CI's hard limit is 120 minutes.
+`.ci/run` on a clean clone took 39 minutes on 8 cores (`make test` 2,328 s) and ended SIGNOFF
+OPEN. The cell testbench's 300 runs and the rails testbench's ten 2.2 us runs (about 9 CPU
+minutes at tt and 12 at ss, measured by hand) take most of it. The macro and powercycle testbenches stop at their time limit.
 
 ## Documents
 
