@@ -232,6 +232,12 @@ Levels sampled while the drivers switch
    the column driver were discharging into the virtual ground, which rose by 110 mV. The levels
    are now sampled when EVAL starts to fall (0.95 VDD).
 
+Operating points that do not converge at -40 C
+   The cell testbench's operating point failed at ss and fs, -40 C, with the singular-matrix
+   warnings ending in the isolation diode of an isolated well. Loosening abstol to 1e-10 A and
+   vntol to 10 uV, in the sign-off configuration's options for every testbench, made it
+   converge. Four of the 300 mismatch runs of the cell testbench still stop there at -40 C.
+
 Negative values in compose
    ``compose v values 1 -2`` reads ``1 -2`` as one expression, -1. Every maximum or minimum of
    values that can be negative is now taken by arithmetic on vectors.

@@ -15,7 +15,7 @@ XPN RUNN VNN VDD VSSA VSS wl_vnn_pump
 XCL EN EN_B DIS DIS_B VNN VDD VSSA VSS wl_vnn_clamp
 
 * reservoirs, 200 pF each
-* An ACT edge draws about 7 pC from VPP and 6 pC from VNN through the eight row drivers.
+* An ACT edge draws about 12 pC from each rail through the eight row drivers.
 * VNN's reservoir returns to VDD, so a supply step carries VNN with it and the span holds.
 XRP1 VPP VSS cap_cmim w=182u l=182u
 XRP2 VPP VSS cap_cmim w=182u l=182u
