@@ -104,8 +104,8 @@ of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run end
 Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian.
 
-`.ci/run` on a clean clone took 39 minutes on 8 cores (`make test` 2,328 s) and ended SIGNOFF
-OPEN. The cell testbench's 300 runs and the rails testbench's ten 2.2 us runs (about 9 CPU
+`.ci/run` on a clean clone took 42 minutes on 8 cores (`make test` 2,503 s; 2,328 s in an earlier
+run of the same netlists) and ended SIGNOFF OPEN. The cell testbench's 300 runs and the rails testbench's ten 2.2 us runs (about 9 CPU
 minutes at tt and 12 at ss, measured by hand) take most of it. The macro and powercycle testbenches stop at their time limit.
 
 ## Documents
