@@ -185,11 +185,13 @@ Output switches' n-well below VPP
    reservoirs at their levels. The n-well now sits on VPP.
 
 Rail level against its error budget
-   The supply's untrimmed reference spreads -1.1 to +1.6 % (VPP) and -1.2 to +3.1 % (the VNN
-   span) over the corners and both temperature ends, the start-up overshoots by about 30 mV,
+   In runs of the reference alone, made while the supply was designed, its untrimmed output
+   spread -1.1 to +1.6 % (VPP) and -1.2 to +3.1 % (the VNN span) over the corners and three
+   temperatures, the start-up overshoots by about 30 mV,
    and a step from 1.08 to 1.32 V lifts VPP by about 60 mV. At 1.58 V these add up to about
    1.68 V, so the level was set to 1.55 V. The rails testbench at tt, -40 C then read 1.5625 V
-   for VPP and 1.5475 V for the span.
+   for VPP and 1.5475 V for the span. Its idle current is 37 to 46 uA at tt, but 117 uA at ff
+   and 256 uA at ss at 105 C, which is not analysed yet.
 
 Awake operating point
    With the reservoirs at their levels, the supply's operating point in the awake state

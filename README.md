@@ -70,7 +70,7 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 | rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 110.1 mV, set by the write pulse and the ACT edges; search trains 9 to 26 mV | rails, every corner |
 | largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.716 V | rails, every corner |
 | search energy, every key bit 1 | at most 400 fJ per bit | 472.5 fJ (60.5 pJ per search over 128 bits) | energy, tt |
-| power at 10 million searches per second | at most 1 mW | 0.68 mW (search path; the supply's idle 37 to 41 uA is not in it) | energy, tt |
+| power at 10 million searches per second | at most 1 mW | 0.68 mW (search path; the supply's idle current, 37 to 46 uA at tt in the rails testbench, is not in it) | energy, tt |
 | standby current, array gated off | at most 200 nA | 214.9 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 154 nA) | standby, ff, 1.32 V, 105 C |
 | search errors, write errors, flipped MTJs | 0 | not measured: the run does not finish | macro, every corner |
 | MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, every corner |
@@ -105,8 +105,7 @@ Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK un
 `$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian.
 
 `.ci/run` on a clean clone took 42 minutes on 8 cores (`make test` 2,503 s; 2,328 s in an earlier
-run of the same netlists) and ended SIGNOFF OPEN. The cell testbench's 300 runs and the rails testbench's ten 2.2 us runs (about 9 CPU
-minutes at tt and 12 at ss, measured by hand) take most of it. The macro and powercycle testbenches stop at their time limit.
+run of the same netlists) and ended SIGNOFF OPEN. The cell testbench's 300 runs and the rails testbench's ten 2.2 us runs take most of it. The macro and powercycle testbenches stop at their time limit.
 
 ## Documents
 
