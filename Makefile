@@ -17,20 +17,15 @@ $(BUILD)/mtj.osdi: va/mtj.va
 
 # Committed netlists and decks that scripts write
 generate:
-	$(PYTHON) scripts/gen_hierarchy.py
 	$(PYTHON) scripts/gen_states.py
 	$(PYTHON) scripts/gen_macro.py
 	$(PYTHON) scripts/gen_powercycle.py
 
 check-generated:
-	@rm -rf $(BUILD)/generated && mkdir -p $(BUILD)/generated/spice $(BUILD)/generated/benches
-	$(PYTHON) scripts/gen_hierarchy.py --out $(BUILD)/generated/spice
+	@rm -rf $(BUILD)/generated && mkdir -p $(BUILD)/generated/benches
 	$(PYTHON) scripts/gen_states.py --out $(BUILD)/generated/benches/states
 	$(PYTHON) scripts/gen_macro.py --out $(BUILD)/generated/benches
 	$(PYTHON) scripts/gen_powercycle.py --out $(BUILD)/generated/benches
-	diff $(BUILD)/generated/spice/word.sp spice/word.sp
-	diff $(BUILD)/generated/spice/array.sp spice/array.sp
-	diff $(BUILD)/generated/spice/core.sp spice/core.sp
 	diff -r $(BUILD)/generated/benches/states benches/states
 	diff $(BUILD)/generated/benches/macro.sp benches/macro.sp
 	diff $(BUILD)/generated/benches/powercycle.sp benches/powercycle.sp

@@ -23,6 +23,7 @@ NVTCAM cell testbench
 .include ../spice/match_sense.sp
 .include ../spice/sleep_switch.sp
 .include ../spice/trip_bias.sp
+.include ../spice/wl_reservoir.sp
 
 * stored value per row (0, 1 or X) as MTJ start states (1 = high)
 .param b1_0=0 b2_0=1 b1_1=1 b2_1=0 b1_2=1 b2_2=1 b1_3=0 b2_3=1
@@ -55,14 +56,7 @@ RSLEEP SLEEP VSS 300
 * They serve the whole array, so their current returns through the sleep switch's full footer
 * and only each column's share passes the columns' slice.
 XT SRCH PRE_B EVAL FBE_IN VDD VSSG VSS timing
-XRP1 VPP VSS cap_cmim w=182u l=182u
-XRP2 VPP VSS cap_cmim w=182u l=182u
-XRP3 VPP VSS cap_cmim w=182u l=182u
-XRP4 VPP VSS cap_cmim w=182u l=182u
-XRN1 VNN VDD cap_cmim w=182u l=182u
-XRN2 VNN VDD cap_cmim w=182u l=182u
-XRN3 VNN VDD cap_cmim w=182u l=182u
-XRN4 VNN VDD cap_cmim w=182u l=182u
+XRES VPP VNN VDD VSS wl_reservoir
 XWE EVAL VSS cparasitic c=230f
 XWF FBE_IN VSS cparasitic c=140f
 XWP PRE_B VSS cparasitic c=20f

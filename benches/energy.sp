@@ -22,6 +22,7 @@ NVTCAM search energy testbench
 .include ../spice/timing.sp
 .include ../spice/sleep_switch.sp
 .include ../spice/trip_bias.sp
+.include ../spice/wl_reservoir.sp
 .include ../spice/word.sp
 .include ../spice/array.sp
 .include ../spice/core.sp
@@ -93,14 +94,7 @@ XCORE VDD VSS SLEEP ACT SRCH SET CLR RST SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 GOOD SUPPLY_OK READY VPP VNN VSSA core_path
 
 * the word-line supply's reservoirs, charged to their levels, and its status inputs
-XRP1 VPP VSS cap_cmim w=182u l=182u
-XRP2 VPP VSS cap_cmim w=182u l=182u
-XRP3 VPP VSS cap_cmim w=182u l=182u
-XRP4 VPP VSS cap_cmim w=182u l=182u
-XRN1 VNN VDD cap_cmim w=182u l=182u
-XRN2 VNN VDD cap_cmim w=182u l=182u
-XRN3 VNN VDD cap_cmim w=182u l=182u
-XRN4 VNN VDD cap_cmim w=182u l=182u
+XRES VPP VNN VDD VSS wl_reservoir
 RSOK VDD SUPPLY_OK 300
 RRDY VDD READY 300
 

@@ -23,6 +23,7 @@ NVTCAM word-line supply testbench
 .include ../spice/wl_vnn_pump.sp
 .include ../spice/wl_control.sp
 .include ../spice/wl_vnn_clamp.sp
+.include ../spice/wl_reservoir.sp
 .include ../spice/wordline_supply.sp
 
 * supplies: ramp, awake at the corner's supply, then 1.08 V and a step to 1.32 V at 1970 ns

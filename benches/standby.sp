@@ -29,6 +29,7 @@ NVTCAM standby testbench
 .include ../spice/wl_vnn_clamp.sp
 .include ../spice/wl_vnn_pump.sp
 .include ../spice/wl_vpp_pump.sp
+.include ../spice/wl_reservoir.sp
 .include ../spice/wordline_supply.sp
 .include ../spice/word.sp
 .include ../spice/array.sp

@@ -194,11 +194,18 @@ Rail level against its error budget
    and 256 uA at ss at 105 C, which is not analysed yet.
 
 Awake operating point
-   With the reservoirs at their levels, the supply's operating point in the awake state
-   converges at some corners and not at others, because the bandgap, the latches and the
-   pumps' flying nodes give it several solutions. The cell, word and energy testbenches
-   therefore take the rails from the supply's reservoirs alone, charged to their levels. Over
-   their runs the supply's bias-good delay would keep its pumps idle in any case.
+   With the reservoirs at their levels, the supply's operating point in the awake state does not
+   converge. By hand at tt, ss, ff, sf and fs on the whole core, and at tt and ss on the supply
+   with its eight row drivers, ngspice fails gmin stepping, source stepping and the transient
+   operating point, each time in a row driver's isolation diode. With both charge pumps
+   removed the supply converges at once; with either pump alone it does not. Node sets taken
+   from a settled start-up transient, initial conditions on the pumps' flying and boost nodes, a
+   source holding each rail through a switch, rshunt down to 1 GOhm and 200 gmin and source
+   steps all fail the same way. The pumps' flying, boost and n-well nodes are held only by
+   capacitors and junctions, which is the likely cause. The cell, word and energy testbenches
+   therefore take the rails from the reservoirs alone (subcircuit wl_reservoir, the same one the
+   supply uses), and the macro and powercycle testbenches cannot start awake with the supply
+   running yet.
 
 Supply step stalls the simulator
    A step from 1.08 to 1.32 V in 20 ns stopped ngspice in the VNN pump's isolation diode at tt,

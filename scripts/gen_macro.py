@@ -22,7 +22,7 @@ STATUS_OUT = (["DONE"] + [f"SERR{bit}" for bit in reversed(range(8))]
 
 BLOCKS = ["mtj_bench", "cell", "match_sense", "column_driver", "row_driver", "core_gate", "timing",
           "sleep_switch", "supply_monitor", "trip_bias",
-          "wl_comparator", "wl_control", "wl_dividers", "wl_oscillator", "wl_reference", "wl_vnn_clamp", "wl_vnn_pump", "wl_vpp_pump", "wordline_supply", "word", "array", "core"]
+          "wl_comparator", "wl_control", "wl_dividers", "wl_oscillator", "wl_reference", "wl_vnn_clamp", "wl_vnn_pump", "wl_vpp_pump", "wl_reservoir", "wordline_supply", "word", "array", "core"]
 
 
 def rules(path):

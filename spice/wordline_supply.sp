@@ -14,15 +14,6 @@ XPP RUNP EN VPP VDD VSSA VSS wl_vpp_pump
 XPN RUNN VNN VDD VSSA VSS wl_vnn_pump
 XCL EN EN_B DIS DIS_B VNN VDD VSSA VSS wl_vnn_clamp
 
-* reservoirs, 200 pF each
-* An ACT edge draws about 12 pC from each rail through the eight row drivers.
-* VNN's reservoir returns to VDD, so a supply step carries VNN with it and the span holds.
-XRP1 VPP VSS cap_cmim w=182u l=182u
-XRP2 VPP VSS cap_cmim w=182u l=182u
-XRP3 VPP VSS cap_cmim w=182u l=182u
-XRP4 VPP VSS cap_cmim w=182u l=182u
-XRN1 VNN VDD cap_cmim w=182u l=182u
-XRN2 VNN VDD cap_cmim w=182u l=182u
-XRN3 VNN VDD cap_cmim w=182u l=182u
-XRN4 VNN VDD cap_cmim w=182u l=182u
+* reservoirs
+XRES VPP VNN VDD VSS wl_reservoir
 .ends wordline_supply

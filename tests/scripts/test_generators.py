@@ -1,13 +1,13 @@
-"""Tests of the netlist and deck generators."""
+"""Netlist and deck generator tests"""
 
 import sys
 import tempfile
 import unittest
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
 
-import gen_hierarchy  # noqa: E402
 import gen_macro  # noqa: E402
 import gen_states  # noqa: E402
 
@@ -82,23 +82,25 @@ endfunction
 
 
 class HierarchyTest(unittest.TestCase):
+    def read(self, name):
+        return (ROOT / "spice" / f"{name}.sp").read_text()
+
     def test_word_has_seventeen_cells_and_one_sense(self):
         print("checking the word netlist")
-        text = gen_hierarchy.word()
-        self.assertEqual(sum(line.endswith(" cell") for line in text.split("\n")), 17)
-        self.assertEqual(sum(line.endswith(" match_sense") for line in text.split("\n")), 1)
+        lines = self.read("word").split("\n")
+        self.assertEqual(sum(line.endswith(" cell") for line in lines), 17)
+        self.assertEqual(sum(line.endswith(" match_sense") for line in lines), 1)
 
     def test_array_has_every_mtj_once(self):
         print("checking that the array holds 272 MTJs")
-        text = gen_hierarchy.array()
-        names = [line.split()[0] for line in text.split("\n") if line.startswith("NB")]
+        names = [line.split()[0] for line in self.read("array").split("\n") if line.startswith("NB")]
         self.assertEqual(len(names), 272)
         self.assertEqual(len(set(names)), 272)
 
     def test_no_multiplier_on_own_subcircuits(self):
         print("checking that no instance carries m=")
-        for text in (gen_hierarchy.word(), gen_hierarchy.array(), gen_hierarchy.core()):
-            self.assertNotIn(" m=", text)
+        for name in ("word", "array", "core"):
+            self.assertNotIn(" m=", self.read(name))
 
 
 if __name__ == "__main__":

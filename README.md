@@ -40,7 +40,7 @@ met yet. The list of what is open is `signoff/pending`, which CI prints.
 | timing | spice/timing.sp | precharge release, evaluation window (six gates and an RC stage), feedback enable after INV1 has decided |
 | sleep_switch | spice/sleep_switch.sp | thick-oxide footer, its slew-limited gate driver, always-on output isolation |
 | supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.85 and 1.0 V |
-| word, array, core | spice/word.sp, array.sp, core.sp | hierarchy, written by scripts/gen_hierarchy.py; core.sp holds the search path (core_path) and the core with its supply |
+| word, array, core | spice/word.sp, array.sp, core.sp | hierarchy netlists kept by hand; core.sp holds the search path (core_path) and the core with its supply |
 | MTJ | va/mtj.va, spice/mtj_bench.sp | Verilog-A bench model: 2 kOhm and 4 kOhm, 70 uA and 40 uA critical currents, 3 ns switching time |
 | controller | rtl/ | search, write (clear valid, set data, clear data, set valid), invalidate, init, sleep, wake, abort on GOOD loss |
 
