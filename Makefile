@@ -28,6 +28,8 @@ check-generated:
 	$(PYTHON) scripts/gen_powercycle.py --out $(BUILD)/generated/benches
 	diff -r $(BUILD)/generated/benches/states benches/states
 	diff $(BUILD)/generated/benches/macro.sp benches/macro.sp
+	diff $(BUILD)/generated/benches/wake.sp benches/wake.sp
+	diff $(BUILD)/generated/benches/update.sp benches/update.sp
 	diff $(BUILD)/generated/benches/powercycle.sp benches/powercycle.sp
 	@echo "generated files are current"
 
@@ -42,9 +44,9 @@ test: all unit
 		signoff run $$config || exit 1; \
 	done
 
-# Whole core with its controller at the typical corner
+# Whole core with its controller at the typical corner, with its progress
 demo: all
-	signoff sim signoff/nvtcam.toml macro --corner tt
+	sh scripts/demo.sh
 
 clean:
 	rm -rf $(BUILD)

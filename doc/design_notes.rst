@@ -195,17 +195,31 @@ Rail level against its error budget
 
 Awake operating point
    With the reservoirs at their levels, the supply's operating point in the awake state does not
-   converge. By hand at tt, ss, ff, sf and fs on the whole core, and at tt and ss on the supply
-   with its eight row drivers, ngspice fails gmin stepping, source stepping and the transient
-   operating point, each time in a row driver's isolation diode. With both charge pumps
-   removed the supply converges at once; with either pump alone it does not. Node sets taken
-   from a settled start-up transient, initial conditions on the pumps' flying and boost nodes, a
-   source holding each rail through a switch, rshunt down to 1 GOhm and 200 gmin and source
-   steps all fail the same way. The pumps' flying, boost and n-well nodes are held only by
-   capacitors and junctions, which is the likely cause. The cell, word and energy testbenches
-   therefore take the rails from the reservoirs alone (subcircuit wl_reservoir, the same one the
-   supply uses), and the macro and powercycle testbenches cannot start awake with the supply
-   running yet.
+   converge. By hand at tt, ss, ff, sf and fs on the whole core, and at every corner on the
+   supply with its eight row drivers, ngspice fails gmin stepping, source stepping and the
+   transient operating point, and with both charge pumps removed it converges at once. The
+   solution itself exists: found once with the VPP ring parked and given back to the unchanged
+   deck as a node set, it converges at once. Gmin stepping fails where a latch, a comparator or
+   a running ring has to flip on the way. With the large early shunts the reference reads a rail
+   as short, a ring starts, the VPP comparator's output sits mid-way, and at about 7.7e-9 S
+   they must all flip together. The PSP model has no voltage limiting, so one bad Newton step
+   runs away, and the transient operating point fails on its first step in every deck here.
+   Three circuit attempts were run on the supply deck at the five corners:
+
+   ==============================================================  =================================
+   change                                                          corners that converge
+   ==============================================================  =================================
+   keepers on the pumps' boost, flying and well nodes              sf only
+   the same, with every stage of a stopped ring held (NOR, NAND)   tt, ff, sf, fs (ss fails)
+   the same, with each stage held by one parallel device           tt, sf, fs
+   ==============================================================  =================================
+
+   At ss the last two stall in the VNN clamp's level shifter, which settles half-way (0.29 and
+   0.78 V) on its own at ss, -40 C, 1.08 V. None of the changes is taken into the supply. The
+   same runs found the VNN pump's well node 0.30 V below VSSA in the operating point, which
+   forward-biases three sources, and a row-driver node held only by the leakage of off thick
+   devices. The cell, word, energy, macro, wake and update testbenches therefore take the rails
+   from the reservoirs alone (subcircuit wl_reservoir, the same one the supply uses).
 
 Supply step stalls the simulator
    A step from 1.08 to 1.32 V in 20 ns stopped ngspice in the VNN pump's isolation diode at tt,
@@ -305,6 +319,16 @@ d_cosim port width
    Icarus passes at most 32 bits per port to ngspice. With one 64-bit output vector the upper
    bits never moved. The wrapper now has four output vectors of 32 bits or fewer.
 
+Table load cut after its first pulse
+   The table load sets every valid cell in its first pulse, because a valid cell that was never
+   written (both MTJs low) reads like X and a clear alone cannot move it to 0. Between that pulse
+   and the clear of every valid cell, every word reads valid with the data it held. A GOOD loss
+   there ends the load with no further pulse, and a word that was empty before (all data X)
+   then matches every key. The controller testbench keeps the two cases (GOOD lost in the setup
+   and in the strobe cycle of pulse 2) as listed misses. No pulse order of set and clear avoids
+   the window, since only a set raises the MTJ that a 0 needs. A setting of every valid cell
+   once after manufacture, and a load of eleven pulses, would close it and is not built.
+
 Testbench gap on the precharge cycle
    The first controller testbench never searched straight after a write or a reset, so a
    controller with no precharge cycle passed. Command streams that search right after every
@@ -314,11 +338,57 @@ Whole core
 ----------
 
 Whole-core runs too slow for sign-off
-   The macro bench (about 3,500 transistors, 272 MTJs and the controller in d_cosim) advanced
-   about 12 ns of simulated time per minute at tt during the writes, so its 1.9 us sequence
-   would take over two hours. A smoother MTJ flip (a 100 ps state time constant in place of
-   20 ps) removed the sub-picosecond steps at each flip but not the cost of each time point.
-   The macro and powercycle benches stop at their time limit and their rows stay open.
+   The first macro bench (about 3,500 transistors, 272 MTJs and the controller in d_cosim)
+   advanced about 12 ns of simulated time per minute at tt during the writes, so its 1.9 us
+   sequence would take over two hours. The bench now loads the table in twelve pulses and runs
+   400 ns, and its simulator settings were chosen on the first 130 ns of a whole-core deck at
+   tt that initialises two words (six MTJ flips), against a run with gear, reltol 1e-4, trtol 1
+   and a 200 ps maximum step:
+
+   =====================================================  ===========  ================  =========
+   settings                                               time points  latest MTJ flip   rails
+   =====================================================  ===========  ================  =========
+   reltol 1e-4, trtol 1, 200 ps maximum step (reference)  5,866        --                --
+   reltol 1e-3, xtrtol 7, 1 ns maximum step               1,411        90 ps             4.7 mV
+   the same with chgtol 1e-13 (the benches' setting)      1,065        137 ps            5.6 mV
+   the same with vntol 1e-4 and abstol 1e-9 as well       1,066        140 ps            5.7 mV
+   the same with reltol 2e-3                              826          109 ps            6.0 mV
+   reltol 1e-3, xtrtol 7, 2 ns maximum step               1,396        189 ps            6.2 mV
+   =====================================================  ===========  ================  =========
+
+   Every MTJ ended in the same state in every run. The last two columns give the largest shift
+   of an MTJ flip and of a rail against the reference. A 2 ns maximum step saves nothing,
+   because the clock edges and the pulses set the step. The runs shared the machine with other
+   jobs, so their CPU times (1,655 s for the reference, 447 s for the second row) are only a
+   guide. ngspice with KLU ran a whole-core deck with d_cosim about 50 times slower than with
+   Sparse, so the whole-core benches select Sparse.
+
+Looser tolerances stop in the isolation diode
+   With vntol 1e-4 and abstol 1e-9 the full macro bench stopped at 175 ns with "timestep too
+   small" in the isolation diode of row driver 0, and the update bench at 86 ns on VSSA, although
+   the 130 ns comparison above had passed. The whole-core benches keep the kit's vntol and abstol
+   and loosen only reltol and chgtol.
+
+Table load drains the rails' reservoirs
+   The first macro run of the table load at tt (by hand from sign-off's deck, reltol 1e-3 and
+   xtrtol 7) wrote every MTJ correctly and flipped none in the searches, but answered one key
+   wrongly: the key that misses words 1 and 2 by one bit in the weak polarity (key 0 on a stored
+   1, at bits 15 and 0) matched words 0 to 3. In the waveforms VPP fell from 1.55 V to 1.49 V by
+   50 ns, 1.35 V after the three all-word pulses, 1.29 V after the eight word pulses and 1.19 V
+   after the final set of every valid cell and the ACT edge, and VNN rose from -0.35 V to
+   -0.04 V. With a word-line span of 1.23 V in place of 1.55 V the weak-polarity miss no
+   longer pulls its match line down. Each all-word pulse takes about 12 pC from VPP, against
+   the 4.7 pC of the eight lines alone. The bench runs the rails on the reservoirs because the
+   supply's awake operating point does not converge, so the pumps' recovery is not in it; the
+   rails testbench shows dips of 61 to 110 mV on a single all-word pulse with the pumps running.
+   The row stays open until the pumps run in the whole-core testbenches and hold the rails
+   through a load, or the controller waits for them.
+
+Macro testbench over its CPU budget
+   The load and five searches take 5,451 time points (about 0.19 s each) and 1,029 s of CPU at
+   tt, against 600 s planned. The twelve write pulses take about 300 time points each, set by the
+   MTJ flips and the row drivers' edges, and the 1 ns maximum step and the clock edges add about
+   16 time points per 5 ns of quiet time.
 
 Word bench at the slow corners
    At ss and sf the first word bench saw no miss at all within the window, and at tt and ff

@@ -15,7 +15,9 @@ package nvtcam_pkg;
     OP_INVALIDATE = 3'd2,
     OP_INIT       = 3'd3,
     OP_SLEEP      = 3'd4,
-    OP_WAKE       = 3'd5
+    OP_WAKE       = 3'd5,
+    OP_LOAD       = 3'd6,
+    OP_LOAD_EMPTY = 3'd7
   } op_t;
 
   // Write pulse kinds

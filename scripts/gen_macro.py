@@ -18,23 +18,58 @@ CORE_OUT = (["SLEEP", "ACT", "SRCH", "SET", "CLR"] + [f"SEL{index}" for index in
             + [f"D1_{column}" for column in reversed(range(COLUMNS))]
             + [f"D0_{column}" for column in reversed(range(COLUMNS))])
 STATUS_OUT = (["DONE"] + [f"SERR{bit}" for bit in reversed(range(8))]
-              + [f"RESP{bit}" for bit in reversed(range(8))])
+              + [f"CERR{bit}" for bit in reversed(range(4))] + [f"RESP{bit}" for bit in reversed(range(8))])
 
 BLOCKS = ["mtj_bench", "cell", "match_sense", "column_driver", "row_driver", "core_gate", "timing",
           "sleep_switch", "supply_monitor", "trip_bias",
           "wl_comparator", "wl_control", "wl_dividers", "wl_oscillator", "wl_reference", "wl_vnn_clamp", "wl_vnn_pump", "wl_vpp_pump", "wl_reservoir", "wordline_supply", "word", "array", "core"]
 
+# The macro bench runs the search path on the supply's reservoirs, without the pumps
+PATH_BLOCKS = ["mtj_bench", "cell", "match_sense", "column_driver", "row_driver", "core_gate", "timing",
+               "sleep_switch", "supply_monitor", "trip_bias", "wl_reservoir", "word", "array", "core"]
 
-def rules(path):
-    """The eight rules of the pattern file, bit 15 first, with the valid cell appended."""
+# Rail levels the reservoirs start from, those of the supply
+VPP_LEVEL = 1.55
+VNN_SPAN = 1.55
+
+# Simulated time of the macro bench: load, first search with its precharge cycle, four more
+STOP_TIME = "400n"
+
+# Simulated time of the wake bench: footer settling, wake wait and two searches
+WAKE_STOP_TIME = "380n"
+
+# Simulated time of the update bench: a write, an invalidate and three searches
+UPDATE_STOP_TIME = "280n"
+
+
+def rules(path, function="macro_rule"):
+    """The eight rules of a table file, bit 15 first, with the valid cell appended.
+
+    An EMPTY word is loaded invalid: every data cell X and the valid cell 0.
+    """
     text = Path(path).read_text()
-    body = re.search(r"function automatic string macro_rule.*?endfunction", text, re.S)
+    body = re.search(rf"function automatic string {function}.*?endfunction", text, re.S)
     if not body:
-        raise ValueError(f"{path}: no macro_rule function")
-    found = dict((int(index), value.replace("_", "")) for index, value in re.findall(r'(\d+)\s*:\s*return\s+"([01X_]+)"', body[0]))
-    if sorted(found) != list(range(WORDS)) or any(len(value) != 16 for value in found.values()):
-        raise ValueError(f"{path}: macro_rule must give 16-bit rules for words 0 to 7")
-    return [found[index] + "X" for index in range(WORDS)]
+        raise ValueError(f"{path}: no {function} function")
+    found = dict((int(index), value.replace("_", ""))
+                 for index, value in re.findall(r'(\d+)\s*:\s*return\s+"([01X_]+|EMPTY)"', body[0]))
+    if sorted(found) != list(range(WORDS)) or any(len(value) != 16 and value != "EMPTY" for value in found.values()):
+        raise ValueError(f"{path}: {function} must give 16-bit rules or EMPTY for words 0 to 7")
+    return ["X" * 16 + "0" if found[index] == "EMPTY" else found[index] + "X" for index in range(WORDS)]
+
+
+def updated(path, words):
+    """The table after the update run: one word rewritten, one invalidated with its data kept."""
+    text = Path(path).read_text()
+    word = re.search(r"localparam int UPDATE_WORD = (\d+);", text)
+    invalid = re.search(r"localparam int INVALIDATE_WORD = (\d+);", text)
+    rule = re.search(r'function automatic string update_rule\(\);\s*return "([01X_]+)";', text)
+    if not (word and invalid and rule) or len(rule[1].replace("_", "")) != 16:
+        raise ValueError(f"{path}: UPDATE_WORD, INVALIDATE_WORD and a 16-bit update_rule are needed")
+    result = list(words)
+    result[int(word[1])] = rule[1].replace("_", "") + "X"
+    result[int(invalid[1])] = result[int(invalid[1])][:16] + "0"
+    return result
 
 
 def mtj_flags(words):
@@ -48,11 +83,11 @@ def mtj_flags(words):
     return flags
 
 
-def start_states(words):
-    """Every MTJ starts opposite to its written state, so every one must switch."""
+def start_states(words, opposite=True):
+    """Every MTJ starts opposite to its written state, so every one must switch, or in it."""
     lines = [HEADER, ""]
     for (index, column, mtj), high in sorted(mtj_flags(words).items()):
-        lines.append(f".param mtj_{index}_{column}_{mtj}={1 - high}")
+        lines.append(f".param mtj_{index}_{column}_{mtj}={1 - high if opposite else high}")
     return "\n".join(lines) + "\n"
 
 
@@ -71,6 +106,14 @@ def core_instance():
     ports = (["VDD", "VSS", "SLEEP", "ACT", "SRCH", "SET", "CLR", "RST"] + [f"SEL{index}" for index in range(WORDS)]
              + [f"D1_{column}" for column in range(COLUMNS)] + [f"D0_{column}" for column in range(COLUMNS)]
              + [f"MATCH{index}" for index in range(WORDS)] + ["GOOD", "core"])
+    return wrap(ports, "XCORE ")
+
+
+def path_instance():
+    ports = (["VDD", "VSS", "SLEEP", "ACT", "SRCH", "SET", "CLR", "RST"] + [f"SEL{index}" for index in range(WORDS)]
+             + [f"D1_{column}" for column in range(COLUMNS)] + [f"D0_{column}" for column in range(COLUMNS)]
+             + [f"MATCH{index}" for index in range(WORDS)]
+             + ["GOOD", "SUPPLY_OK", "READY", "VPP", "VNN", "VSSA", "core_path"])
     return wrap(ports, "XCORE ")
 
 
@@ -116,7 +159,7 @@ def state_vector(flags, time, prefix):
         for column in range(COLUMNS):
             for mtj in (1, 2):
                 name = f"{prefix}{index}_{column}_{mtj}"
-                lines.append(f"meas tran {name} find v(n.xcore.xc.xa.nb{mtj}_{index}_{column}#s) at=$&{time}")
+                lines.append(f"meas tran {name} find v(n.xcore.xa.nb{mtj}_{index}_{column}#s) at=$&{time}")
                 names.append(f"$&{name}")
         lines.append(wrap(names, f"compose {prefix}{index} values "))
     return lines
@@ -131,18 +174,42 @@ def expected_vectors(flags):
 
 
 def saves():
-    nodes = [f"v(n.xcore.xc.xa.nb{mtj}_{index}_{column}#s)" for index in range(WORDS) for column in range(COLUMNS) for mtj in (1, 2)]
-    nodes += ["v(done)", "v(resp4)", "v(vdd)", "v(good)", "v(srch)"] + [f"v(match{index})" for index in range(WORDS)]
-    nodes += [f"v(serr{bit})" for bit in range(8)] + [f"v(resp{bit})" for bit in range(8)]
+    nodes = [f"v(n.xcore.xa.nb{mtj}_{index}_{column}#s)" for index in range(WORDS) for column in range(COLUMNS) for mtj in (1, 2)]
+    nodes += ["v(done)", "v(vdd)", "v(vpp)", "v(vnn)", "v(good)", "v(act)", "v(srch)", "v(set)", "v(clr)"]
+    nodes += [f"v(match{index})" for index in range(WORDS)] + [f"v(sel{index})" for index in range(WORDS)]
+    nodes += [f"v(serr{bit})" for bit in range(8)] + [f"v(cerr{bit})" for bit in range(4)]
+    nodes += [f"v(resp{bit})" for bit in range(8)]
     return wrap(nodes, "save ")
 
 
-def macro_deck(words, vvp):
-    flags = mtj_flags(words)
-    lines = ["NVTCAM macro testbench", HEADER,
-             "* The whole core with the controller inits and writes a pattern with don't-cares into all eight",
-             "* words from the opposite state, sleeps, wakes, searches in the first allowed cycle and then",
-             "* searches the key list of the pattern file. The host script counts wrong responses.", ""]
+def counter(prefix, bits, time):
+    lines = [f"meas tran {prefix}_{bit} find v({prefix}{bit}) at=$&{time}" for bit in range(bits)]
+    terms = " + ".join(f"({prefix}_{bit} gt half) * {2 ** bit}" for bit in range(bits))
+    return lines + [f"let {prefix} = {terms}"]
+
+
+def macro_deck(words, vvp, wake=False, update=None):
+    flags = mtj_flags(update if update else words)
+    if update:
+        lines = ["NVTCAM update testbench", HEADER,
+                 "* The core's search path holds the pattern file's table. The controller (d_cosim) rewrites",
+                 "* one word with a single-word write and invalidates another, then searches the update keys.",
+                 "* The core starts awake with the word-line rails on the supply's reservoirs, charged to their",
+                 "* levels. The host script counts wrong search responses and error responses.", ""]
+    elif wake:
+        lines = ["NVTCAM wake testbench", HEADER,
+                 "* The core's search path holds the pattern file's table and starts from the settled sleep",
+                 "* state, both footers off. The controller (d_cosim) wakes it, waits as it does after every",
+                 "* wake, and searches the pattern file's first keys, the first in the first allowed cycle.",
+                 "* The word-line rails are the supply's reservoirs, charged to their levels; the rails",
+                 "* testbench shows the supply's restart. The host script counts wrong search responses.", ""]
+    else:
+        lines = ["NVTCAM macro testbench", HEADER,
+                 "* The controller (d_cosim) loads the pattern file's table into all eight words of the core's",
+                 "* search path from the opposite state of every MTJ, then searches the pattern file's keys.",
+                 "* The core starts awake with the word-line rails on the supply's reservoirs, charged to their",
+                 "* levels; the rails testbench shows the supply's start-up and regulation. The host script",
+                 "* counts wrong search responses and error responses.", ""]
     lines += [".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
@@ -150,44 +217,81 @@ def macro_deck(words, vvp):
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
               ".param vdd=1.2"]
-    lines += [f".include ../spice/{block}.sp" for block in BLOCKS]
-    lines += [".include states/macro.inc", "", OUTPUT_STAGE]
-    lines += ["* supply ramp, clock and power-on reset (controller and core together)",
-              "VDD VDD 0 pwl(0 0 20n {vdd})",
+    lines += [f".include ../spice/{block}.sp" for block in PATH_BLOCKS]
+    states = "update" if update else "wake" if wake else "macro"
+    lines += [f".include states/{states}.inc", "", OUTPUT_STAGE]
+    lines += ["* supply, clock and reset release",
+              "VDD VDD 0 {vdd}",
               "VSS VSS 0 0",
               "VCLK CLK_S 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)",
               "RCLK CLK_S CLK 300",
-              "VRSTN RSTN_S 0 pwl(0 0 152n 0 152.05n {vdd})",
+              "VRSTN RSTN_S 0 pwl(0 0 2n 0 2.05n {vdd})",
               "RRSTN RSTN_S RST_N 300",
-              "VRST RST_S 0 pwl(0 {vdd} 152n {vdd} 152.05n 0)",
+              "VRST RST_S 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
               "RRST RST_S RST 300", ""]
     lines.append(controller(vvp))
-    lines += ["", core_instance(), ""]
+    lines += ["", path_instance(), ""]
+    lines += ["* word-line rails on the supply's reservoirs, READY held, and the supply monitor",
+              "XRES VPP VNN VDD VSS wl_reservoir",
+              "RRDY VDD READY 300",
+              "XM SLEEP SUPPLY_OK VDD VSS supply_monitor",
+              f".ic v(vpp)={VPP_LEVEL} v(vnn)={{vdd-{VNN_SPAN}}}", ""]
     lines += ["* output loads beside the controller inputs"]
     lines += [f"XLM{index} MATCH{index} VSS cparasitic c=10f" for index in range(WORDS)]
     lines += ["XLG GOOD VSS cparasitic c=10f", ""]
-    lines += [".control", "set num_threads=1", saves(), "tran 200p 1.9u", "let half = vecmax(v(vdd)) / 2", ""]
-    lines += ["* the sixteenth response closes the writes; done closes the searches",
-              "meas tran t_written when v(resp4)=$&half rise=1",
-              "meas tran t_done when v(done)=$&half rise=1",
-              "let t_end = t_done + 5n", ""]
-    lines += ["* every MTJ after the writes and at the end"]
-    lines += state_vector(flags, "t_written", "w")
-    lines += state_vector(flags, "t_end", "e")
-    lines += expected_vectors(flags)
-    lines += ["", "* count MTJs off their written state, and MTJs that moved during the searches"]
-    lines += ["let write_errors = 0", "let flipped_mtjs = 0"]
-    for index in range(WORDS):
-        lines.append(f"let write_errors = write_errors + mean(abs((w{index} gt 0.5) - expect{index})) * length(expect{index})")
-        lines.append(f"let flipped_mtjs = flipped_mtjs + mean(abs((e{index} gt 0.5) - (w{index} gt 0.5))) * length(expect{index})")
+    lines += [".control", "set num_threads=1", saves(),
+              "* XSPICE lowers trtol to 1. These settings hold every MTJ flip within 0.2 ns of a run",
+              "* with reltol 1e-4 and trtol 1 over a write, at a quarter of its time points.",
+              "set xtrtol=7",
+              "option reltol=1e-3",
+              "* KLU ran the whole core with d_cosim about 50 times slower than Sparse",
+              "option sparse",
+              f"tran 200p {UPDATE_STOP_TIME if update else WAKE_STOP_TIME if wake else STOP_TIME} 0 1n",
+              "let half = vecmax(v(vdd)) / 2", ""]
+    if update:
+        lines += ["* done closes the searches", "meas tran t_done when v(done)=$&half rise=1", "let t_end = t_done + 2n", ""]
+        lines += ["* every MTJ at the end"]
+        lines += state_vector(flags, "t_end", "e")
+        lines += expected_vectors(flags)
+        lines += ["", "* count MTJs off the updated table"]
+        lines += ["let write_errors = 0"]
+        for index in range(WORDS):
+            lines.append(f"let write_errors = write_errors + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
+    elif wake:
+        lines += ["* done closes the searches", "meas tran t_done when v(done)=$&half rise=1", "let t_end = t_done + 2n", ""]
+        lines += ["* every MTJ at the end"]
+        lines += state_vector(flags, "t_end", "e")
+        lines += expected_vectors(flags)
+        lines += ["", "* count MTJs that left the stored table"]
+        lines += ["let flipped_mtjs = 0"]
+        for index in range(WORDS):
+            lines.append(f"let flipped_mtjs = flipped_mtjs + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
+    else:
+        lines += ["* the eighth response closes the load; done closes the searches",
+                  "meas tran t_written when v(resp3)=$&half rise=1",
+                  "meas tran t_done when v(done)=$&half rise=1",
+                  "let t_end = t_done + 2n", ""]
+        lines += ["* every MTJ after the load and at the end"]
+        lines += state_vector(flags, "t_written", "w")
+        lines += state_vector(flags, "t_end", "e")
+        lines += expected_vectors(flags)
+        lines += ["", "* count MTJs off their written state, and MTJs that moved during the searches"]
+        lines += ["let write_errors = 0", "let flipped_mtjs = 0"]
+        for index in range(WORDS):
+            lines.append(f"let write_errors = write_errors + mean(abs((w{index} gt 0.5) - expect{index})) * length(expect{index})")
+            lines.append(f"let flipped_mtjs = flipped_mtjs + mean(abs((e{index} gt 0.5) - (w{index} gt 0.5))) * length(expect{index})")
     lines += ["", "* host script counters, read as binary"]
-    for prefix in ("serr", "resp"):
-        for bit in range(8):
-            lines.append(f"meas tran {prefix}_{bit} find v({prefix}{bit}) at=$&t_end")
-        terms = " + ".join(f"({prefix}_{bit} gt half) * {2 ** bit}" for bit in range(8))
-        lines.append(f"let {prefix} = {terms}")
-    lines += ["let search_errors = serr", "let responses = resp", "let done_us = t_done * 1e6",
-              "print search_errors write_errors flipped_mtjs responses done_us", ".endc", ".end", ""]
+    lines += counter("serr", 8, "t_end") + counter("cerr", 4, "t_end") + counter("resp", 8, "t_end")
+    lines += ["meas tran vpp_min min v(vpp)", "meas tran vnn_max max v(vnn)",
+              "let search_errors = serr", "let command_errors = cerr", "let responses = resp",
+              "let done_ns = t_done * 1e9"]
+    if update:
+        lines += ["print search_errors write_errors command_errors responses done_ns vpp_min vnn_max"]
+    elif wake:
+        lines += ["print search_errors flipped_mtjs command_errors responses done_ns vpp_min vnn_max"]
+    else:
+        lines += ["print search_errors write_errors flipped_mtjs command_errors responses done_ns vpp_min vnn_max"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -200,8 +304,12 @@ def main():
     folder = Path(arguments.out)
     (folder / "states").mkdir(parents=True, exist_ok=True)
     (folder / "states" / "macro.inc").write_text(start_states(words))
+    (folder / "states" / "wake.inc").write_text(start_states(words, opposite=False))
     (folder / "macro.sp").write_text(macro_deck(words, "build/macro_host.vvp"))
-    print(f"wrote {folder / 'macro.sp'} and {folder / 'states' / 'macro.inc'}")
+    (folder / "wake.sp").write_text(macro_deck(words, "build/wake_host.vvp", wake=True))
+    (folder / "states" / "update.inc").write_text(start_states(words, opposite=False))
+    (folder / "update.sp").write_text(macro_deck(words, "build/update_host.vvp", update=updated(arguments.pattern, words)))
+    print(f"wrote {folder / 'macro.sp'}, {folder / 'wake.sp'}, {folder / 'update.sp'} and their start states")
 
 
 if __name__ == "__main__":

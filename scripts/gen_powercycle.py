@@ -34,7 +34,7 @@ STATUS_OUT = (["DONE", "MARK"] + [f"ROUND{bit}" for bit in reversed(range(4))]
 DRIVEN = CORE_OUT + ["RST"] + DATA_OUT
 
 DESCRIPTION = f"""\
-* The whole core with its controller (d_cosim) holds the macro pattern, every word valid, and
+* The whole core with its controller (d_cosim) holds the table of its case file, every word valid, and
 * goes through seven rounds, each ended by a toggle of MARK:
 *   1. power-up, then VDD ramps down at 1 V/us with a search train (every key bit 1) from
 *      {TRAIN_LEVEL} V on, until the power-on reset asserts at {POR_LEVEL} V; VDD is then cut to zero,
@@ -286,11 +286,10 @@ def powercycle_deck(words, index, new, vvp):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--pattern", default=str(ROOT / "tests" / "cases" / "macro_pattern.svh"))
     parser.add_argument("--case", default=str(ROOT / "tests" / "cases" / "power_pattern.svh"))
     parser.add_argument("--out", default=str(ROOT / "benches"))
     arguments = parser.parse_args()
-    words = gen_macro.rules(arguments.pattern)
+    words = gen_macro.rules(arguments.case, "power_table")
     index, new, keys = case(arguments.case)
     check_case(words, index, new, keys)
     folder = Path(arguments.out)

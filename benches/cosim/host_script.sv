@@ -4,8 +4,11 @@
 module host_script
   import nvtcam_pkg::*;
 #(
-  parameter bit INIT_WORDS = 1'b1,
-  parameter int SLEEP_CYCLES = 0
+  // Wake from sleep and search WAKE_KEYS keys, in place of the table load and every key
+  parameter bit WAKE_RUN = 1'b0,
+  parameter int WAKE_KEYS = 2,
+  // Rewrite one word and invalidate another in the stored table, then search update_key()
+  parameter bit UPDATE_RUN = 1'b0
 ) (
   input  logic            clk,
   input  logic            rst_n,
@@ -25,16 +28,14 @@ module host_script
 
   output logic            done,
   output logic [7:0]      search_errors,
+  output logic [3:0]      command_errors,
   output logic [7:0]      responses
 );
 
   `include "macro_pattern.svh"
 
-  localparam int INITS = INIT_WORDS ? MACRO_RULES : 0;
-  localparam int FIRST_WRITE = INITS;
-  localparam int SLEEP_INDEX = FIRST_WRITE + MACRO_RULES;
-  localparam int FIRST_SEARCH = SLEEP_INDEX + 2;
-  localparam int COMMANDS = FIRST_SEARCH + MACRO_KEYS;
+  localparam int FIRST_SEARCH = WAKE_RUN ? 1 : UPDATE_RUN ? 2 : MACRO_RULES;
+  localparam int COMMANDS = FIRST_SEARCH + (WAKE_RUN ? WAKE_KEYS : UPDATE_RUN ? UPDATE_KEYS : MACRO_KEYS);
 
   typedef struct packed {
     logic [2:0]      op;
@@ -45,8 +46,6 @@ module host_script
 
   logic [7:0] issued;
   logic [7:0] next_issued;
-  logic [7:0] pause;
-  logic [7:0] next_pause;
   logic [7:0] response_count;
   command_t   next_command;
   command_t   answered;
@@ -71,31 +70,42 @@ module host_script
     return {value, care};
   endfunction
 
-  // Command list: init, write, sleep, wake, searches
+  // Command list: the table load, one command per word, or a wake, then the searches
   function automatic command_t command(input int index);
     command_t result;
     logic [2*BITS-1:0] rule;
     result = '0;
-    if (index < FIRST_WRITE) begin
-      result.op   = OP_INIT;
-      result.addr = 3'(index);
-    end else if (index < SLEEP_INDEX) begin
-      rule        = ternary(macro_rule(index - FIRST_WRITE));
+    if (WAKE_RUN && index == 0) begin
+      result.op = OP_WAKE;
+    end else if (UPDATE_RUN && index == 0) begin
+      rule        = ternary(update_rule());
       result.op   = OP_WRITE;
-      result.addr = 3'(index - FIRST_WRITE);
+      result.addr = 3'(UPDATE_WORD);
       result.key  = rule[2*BITS-1:BITS];
       result.mask = rule[BITS-1:0];
-    end else if (index == SLEEP_INDEX) begin
-      result.op = OP_SLEEP;
-    end else if (index == SLEEP_INDEX + 1) begin
-      result.op = OP_WAKE;
+    end else if (UPDATE_RUN && index == 1) begin
+      result.op   = OP_INVALIDATE;
+      result.addr = 3'(INVALIDATE_WORD);
+    end else if (index < FIRST_SEARCH) begin
+      rule        = ternary(macro_rule(index));
+      result.op   = (macro_rule(index) == "EMPTY") ? OP_LOAD_EMPTY : OP_LOAD;
+      result.addr = 3'(index);
+      result.key  = rule[2*BITS-1:BITS];
+      result.mask = rule[BITS-1:0];
     end else begin
-      rule        = ternary(macro_key(index - FIRST_SEARCH));
+      rule        = ternary(UPDATE_RUN ? update_key(index - FIRST_SEARCH) : macro_key(index - FIRST_SEARCH));
       result.op   = OP_SEARCH;
       result.key  = rule[2*BITS-1:BITS];
       result.mask = rule[BITS-1:0];
     end
     return result;
+  endfunction
+
+  // Rule of each word once the commands have run; an invalid word reads as EMPTY
+  function automatic string table_rule(input int word);
+    if (UPDATE_RUN && word == UPDATE_WORD) return update_rule();
+    if (UPDATE_RUN && word == INVALIDATE_WORD) return "EMPTY";
+    return macro_rule(word);
   endfunction
 
   // Match vector that the pattern gives for one key
@@ -104,8 +114,9 @@ module host_script
     logic [WORDS-1:0]  result;
     logic [2*BITS-1:0] rule;
     for (int word = 0; word < WORDS; word++) begin
-      rule = ternary(macro_rule(word));
-      result[word] = ((rule[2*BITS-1:BITS] ^ key) & rule[BITS-1:0] & mask) == '0;
+      rule = ternary(table_rule(word));
+      result[word] = table_rule(word) != "EMPTY" &&
+                     ((rule[2*BITS-1:BITS] ^ key) & rule[BITS-1:0] & mask) == '0;
     end
     return result;
   endfunction
@@ -116,16 +127,13 @@ module host_script
     return 3'd0;
   endfunction
 
-  // Issue commands back to back, with an optional stay in sleep
+  // Issue commands back to back
   assign next_issued  = issued + 8'(cmd_valid && cmd_ready);
   assign next_command = command(int'(next_issued));
-  assign next_pause   = (cmd_valid && cmd_ready && cmd_op == OP_SLEEP) ? 8'(SLEEP_CYCLES) :
-                        (pause != '0) ? pause - 8'd1 : '0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       issued    <= '0;
-      pause     <= '0;
       cmd_valid <= 1'b0;
       cmd_op    <= '0;
       cmd_addr  <= '0;
@@ -133,8 +141,7 @@ module host_script
       cmd_mask  <= '0;
     end else begin
       issued    <= next_issued;
-      pause     <= next_pause;
-      cmd_valid <= int'(next_issued) < COMMANDS && next_pause == '0;
+      cmd_valid <= int'(next_issued) < COMMANDS;
       cmd_op    <= next_command.op;
       cmd_addr  <= next_command.addr;
       cmd_key   <= next_command.key;
@@ -153,11 +160,38 @@ module host_script
     if (!rst_n) begin
       response_count <= '0;
       search_errors  <= '0;
+      command_errors <= '0;
       done           <= 1'b0;
     end else if (resp_valid && !done) begin
       response_count <= response_count + 8'd1;
       if (mismatch && search_errors != 8'hff) search_errors <= search_errors + 8'd1;
+      if (answered.op != OP_SEARCH && resp_error && command_errors != 4'hf)
+        command_errors <= command_errors + 4'd1;
       done <= int'(response_count) + 1 >= COMMANDS;
+    end
+  end
+
+  // Report each response as it comes
+  always @(posedge clk) begin
+    if (rst_n && resp_valid && !done) begin
+      if (answered.op == OP_SEARCH)
+        $display("macro: %0.1f ns  search %s  match %b  expected %b  %s", $realtime,
+                 UPDATE_RUN ? update_key(int'(response_count) - FIRST_SEARCH) :
+                              macro_key(int'(response_count) - FIRST_SEARCH), resp_match, expected,
+                 mismatch ? "wrong" : "right");
+      else if (answered.op == OP_WAKE)
+        $display("macro: %0.1f ns  wake  %s", $realtime, resp_error ? "error" : "done ");
+      else if (answered.op == OP_WRITE)
+        $display("macro: %0.1f ns  write word %0d  %s  %s", $realtime, answered.addr,
+                 update_rule(), resp_error ? "error" : "done ");
+      else if (answered.op == OP_INVALIDATE)
+        $display("macro: %0.1f ns  invalidate word %0d  %s", $realtime, answered.addr,
+                 resp_error ? "error" : "done ");
+      else
+        $display("macro: %0.1f ns  load word %0d  %s  %s", $realtime, answered.addr,
+                 macro_rule(int'(response_count)), resp_error ? "error" : "done ");
+      // Flush each line, because ngspice's output is a file or a pipe
+      $fflush();
     end
   end
 

@@ -2,14 +2,15 @@
 `timescale 1ns/1ps
 
 module macro_host #(
-  parameter bit INIT_WORDS = 1'b1,
-  parameter int SLEEP_CYCLES = 0
+  parameter bit START_ASLEEP = 1'b0,
+  parameter bit WAKE_RUN = 1'b0,
+  parameter bit UPDATE_RUN = 1'b0
 ) (
   input  logic [10:0] bridge_in,
   output logic [12:0] control_out,
   output logic [16:0] d1_out,
   output logic [16:0] d0_out,
-  output logic [16:0] status_out
+  output logic [20:0] status_out
 );
 
   logic        clk;
@@ -29,6 +30,8 @@ module macro_host #(
   logic [7:0]  resp_match;
   logic        resp_error;
 
+  // The bench has no controller footer, so ctrl_sleep stays unused
+  logic        ctrl_sleep;
   logic        core_sleep;
   logic        core_act;
   logic        core_srch;
@@ -39,6 +42,7 @@ module macro_host #(
   logic [16:0] core_d0;
   logic        done;
   logic [7:0]  search_errors;
+  logic [3:0]  command_errors;
   logic [7:0]  responses;
 
   // The ngspice shim passes at most 32 bits per port, so the outputs take four
@@ -47,9 +51,9 @@ module macro_host #(
   assign control_out = {core_sleep, core_act, core_srch, core_set, core_clr, core_sel};
   assign d1_out      = core_d1;
   assign d0_out      = core_d0;
-  assign status_out  = {done, search_errors, responses};
+  assign status_out  = {done, search_errors, command_errors, responses};
 
-  nvtcam_ctrl controller (
+  nvtcam_ctrl #(.START_ASLEEP(START_ASLEEP)) controller (
     .clk        (clk),
     .rst_n      (rst_n),
     .cmd_valid  (cmd_valid),
@@ -63,6 +67,7 @@ module macro_host #(
     .resp_index (resp_index),
     .resp_match (resp_match),
     .resp_error (resp_error),
+    .ctrl_sleep (ctrl_sleep),
     .core_sleep (core_sleep),
     .core_act   (core_act),
     .core_srch  (core_srch),
@@ -75,23 +80,24 @@ module macro_host #(
     .core_good  (core_good)
   );
 
-  host_script #(.INIT_WORDS(INIT_WORDS), .SLEEP_CYCLES(SLEEP_CYCLES)) host (
-    .clk           (clk),
-    .rst_n         (rst_n),
-    .cmd_valid     (cmd_valid),
-    .cmd_ready     (cmd_ready),
-    .cmd_op        (cmd_op),
-    .cmd_addr      (cmd_addr),
-    .cmd_key       (cmd_key),
-    .cmd_mask      (cmd_mask),
-    .resp_valid    (resp_valid),
-    .resp_hit      (resp_hit),
-    .resp_index    (resp_index),
-    .resp_match    (resp_match),
-    .resp_error    (resp_error),
-    .done          (done),
-    .search_errors (search_errors),
-    .responses     (responses)
+  host_script #(.WAKE_RUN(WAKE_RUN), .UPDATE_RUN(UPDATE_RUN)) host (
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .cmd_valid      (cmd_valid),
+    .cmd_ready      (cmd_ready),
+    .cmd_op         (cmd_op),
+    .cmd_addr       (cmd_addr),
+    .cmd_key        (cmd_key),
+    .cmd_mask       (cmd_mask),
+    .resp_valid     (resp_valid),
+    .resp_hit       (resp_hit),
+    .resp_index     (resp_index),
+    .resp_match     (resp_match),
+    .resp_error     (resp_error),
+    .done           (done),
+    .search_errors  (search_errors),
+    .command_errors (command_errors),
+    .responses      (responses)
   );
 
 endmodule

@@ -30,6 +30,7 @@ module power_host (
   logic [7:0]  resp_match;
   logic        resp_error;
 
+  logic        ctrl_sleep;
   logic        core_sleep;
   logic        core_act;
   logic        core_srch;
@@ -79,6 +80,7 @@ module power_host (
     .resp_index (resp_index),
     .resp_match (resp_match),
     .resp_error (resp_error),
+    .ctrl_sleep (ctrl_sleep),
     .core_sleep (core_sleep),
     .core_act   (core_act),
     .core_srch  (core_srch),

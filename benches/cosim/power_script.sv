@@ -36,7 +36,6 @@ module power_script
   output logic [7:0]       response_errors = '0
 );
 
-  `include "macro_pattern.svh"
   `include "power_pattern.svh"
 
   typedef enum logic [3:0] {
@@ -114,7 +113,7 @@ module power_script
     logic [BITS-1:0]  mask;
     {key, mask} = ternary(power_key(int'(which)));
     for (int word = 0; word < WORDS; word++)
-      result[word] = hits(macro_rule(word), key, mask);
+      result[word] = hits(power_table(word), key, mask);
     return result;
   endfunction
 

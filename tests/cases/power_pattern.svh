@@ -1,10 +1,24 @@
 // Powercycle bench case
 
-// The array starts with the macro bench's pattern, every word valid. Word 3
+// The array starts with the table below, every word valid. Word 3
 // (0000_1111_XXXX_0000) is rewritten with a rule that differs from it in every
 // bit, so every MTJ of its data cells must switch.
 localparam int POWER_WORD = 3;
 localparam int POWER_KEYS = 4;
+
+function automatic string power_table(input int word);
+  case (word)
+    0: return "1010_0101_1100_0011";
+    1: return "0101_1010_0011_1100";
+    2: return "1111_0000_XXXX_1111";
+    3: return "0000_1111_XXXX_0000";
+    4: return "1100_1100_1100_XXXX";
+    5: return "XXXX_XXXX_1010_1010";
+    6: return "1010_0101_1100_001X";
+    7: return "0110_X001_0110_1X01";
+    default: return "";
+  endcase
+endfunction
 
 function automatic string power_rule();
   return "1111_0000_1010_XXXX";

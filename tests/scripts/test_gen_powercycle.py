@@ -45,7 +45,7 @@ def write(text, suffix=".svh"):
 
 
 def pattern():
-    return gen_macro.rules(ROOT / "tests" / "cases" / "macro_pattern.svh")
+    return gen_macro.rules(ROOT / "tests" / "cases" / "power_pattern.svh", "power_table")
 
 
 class CaseTest(unittest.TestCase):
@@ -58,7 +58,7 @@ class CaseTest(unittest.TestCase):
         self.assertEqual(len(keys), 4)
 
     def test_committed_case_passes_its_checks(self):
-        print("checking the committed case against the macro pattern")
+        print("checking the committed case against its table")
         words = pattern()
         self.assertEqual(words[WORD], OLD)
         gen_powercycle.check_case(words, *gen_powercycle.case(ROOT / "tests" / "cases" / "power_pattern.svh"))

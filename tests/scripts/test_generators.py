@@ -62,6 +62,37 @@ endfunction
         self.assertEqual(words[0], "1010010111000011X")
         self.assertEqual(words[7], "0110X00101101X01X")
 
+    def test_empty_word_is_invalid_with_x_data(self):
+        print("checking that an EMPTY word reads invalid with every data cell X")
+        words = gen_macro.rules(self.write(self.PATTERN.replace('"0110_X001_0110_1X01"', '"EMPTY"')))
+        self.assertEqual(words[7], "X" * 16 + "0")
+        flags = gen_macro.mtj_flags(words)
+        self.assertEqual((flags[7, 16, 1], flags[7, 16, 2]), (0, 1))
+
+    def test_wake_starts_in_the_written_state(self):
+        print("checking that the wake bench starts with the table written")
+        words = gen_macro.rules(self.write(self.PATTERN))
+        text = gen_macro.start_states(words, opposite=False)
+        for (index, column, mtj), high in gen_macro.mtj_flags(words).items():
+            self.assertIn(f".param mtj_{index}_{column}_{mtj}={high}\n", text)
+
+    def test_update_rewrites_one_word_and_invalidates_another(self):
+        print("checking the table after the update run")
+        text = self.PATTERN + """
+localparam int UPDATE_WORD = 4;
+localparam int INVALIDATE_WORD = 0;
+function automatic string update_rule();
+  return "0110_1001_XX11_0000";
+endfunction
+"""
+        path = self.write(text)
+        words = gen_macro.updated(path, gen_macro.rules(path))
+        self.assertEqual(words[4], "01101001XX110000X")
+        self.assertEqual(words[0], "10100101110000110")
+        self.assertEqual(words[1], "0101101000111100X")
+        with self.assertRaises(ValueError):
+            gen_macro.updated(self.write(self.PATTERN), words)
+
     def test_every_mtj_starts_opposite(self):
         print("checking that every MTJ starts opposite to its written state")
         words = gen_macro.rules(self.write(self.PATTERN))

@@ -8,9 +8,10 @@ with body-bias feedback ("A High-Speed Robust NVM-TCAM Design Using Body Bias Fe
 3.3), carried to the 1.2 V sg13_lv devices. The macro runs from one supply of 1.08 to 1.32 V over
 -40 to 105 C.
 
-This is the second cut. Every block exists as transistors, the word lines are driven from
-regulated rails, and every row of the specification has a testbench, but several rows are not
-met yet. The list of what is open is `signoff/pending`, which CI prints.
+This is the third cut. Every block exists as transistors, the word lines are driven from
+regulated rails, the controller loads a whole table in twelve pulses, and the whole core runs
+with its controller in testbenches under 400 ns, but several rows are not met yet. The list of
+what is open is `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -42,7 +43,7 @@ met yet. The list of what is open is `signoff/pending`, which CI prints.
 | supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.85 and 1.0 V |
 | word, array, core | spice/word.sp, array.sp, core.sp | hierarchy netlists kept by hand; core.sp holds the search path (core_path) and the core with its supply |
 | MTJ | va/mtj.va, spice/mtj_bench.sp | Verilog-A bench model: 2 kOhm and 4 kOhm, 70 uA and 40 uA critical currents, 3 ns switching time |
-| controller | rtl/ | search, write (clear valid, set data, clear data, set valid), invalidate, init, sleep, wake, abort on GOOD loss |
+| controller | rtl/ | search, write (clear valid, set data, clear data, set valid), invalidate, init, table load in twelve pulses, sleep, wake with its wait, abort on GOOD loss; an always-on part of 8 flip-flops answers commands in sleep and drives both footers |
 
 The rails sit 1.55 V above VSS (VPP) and 1.55 V below VDD (VNN), which leaves 100 mV of the
 process's 1.65 V for the reference's untrimmed spread, the pumps' ripple and the edges that
@@ -72,16 +73,25 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 | search energy, every key bit 1 | at most 400 fJ per bit | 472.5 fJ (60.5 pJ per search over 128 bits) | energy, tt |
 | power at 10 million searches per second | at most 1 mW | 0.68 mW (search path; the supply's idle current, 37 to 46 uA at tt in the rails testbench, is not in it) | energy, tt |
 | standby current, array gated off | at most 200 nA | 214.9 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 154 nA) | standby, ff, 1.32 V, 105 C |
-| search errors, write errors, flipped MTJs | 0 | not measured: the run does not finish | macro, every corner |
+| table load and searches: search errors, write errors, flipped MTJs | 0 | 1, 0 and 0 at tt, by hand from sign-off's deck (1,029 s of CPU); the load drains the rails' reservoirs (VPP 1.55 to 1.19 V), and the key-0 misses then read as matches | macro, every corner |
+| wrong responses after a wake from the settled sleep state | 0 | 0 at tt, ff and fs; sf and ss did not finish in 10 minutes | wake, every corner (signoff sim) |
+| single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 (340 s of CPU) | update, tt (signoff sim) |
 | MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, every corner |
 
-The word-line rails in the cell, word and energy testbenches are the supply's own reservoirs,
-charged to their levels, because the supply's operating point in the awake state does not
-converge at every corner (Design notes, section Word-line supply). The rails testbench shows
-the supply's start-up and regulation.
+The word-line rails in the cell, word, energy, macro, wake and update testbenches are the
+supply's own reservoirs, charged to their levels, because the supply's operating point in the
+awake state does not converge (Design notes, section Awake operating point). The rails
+testbench shows the supply's start-up and regulation. Without the pumps the twelve pulses of a
+table load draw the reservoirs down by about 360 mV, which is why the macro testbench misses.
+
+The whole-core testbenches run with reltol 1e-3, xtrtol 7 and Sparse, which the design notes
+compare with a tight run over a write (Design notes, section Whole-core runs too slow for
+sign-off).
 
 The controller's own testbench (Icarus) passes with 0 failures and 0 unknown outputs after reset
-(`make rtl-test`). The MTJ model flips after 3.08 ns at a constant current above either critical
+(`make rtl-test`). It keeps two listed misses, a GOOD loss in the second pulse of a table load,
+which leaves every word valid with its old data (Design notes, section Table load cut after its
+first pulse). The MTJ model flips after 3.08 ns at a constant current above either critical
 current, holds at 60 uA, and holds through twenty 1.5 ns pulses of 150 uA at 50 MHz
 (`benches/mtj.sp`, run by `make unit`).
 
@@ -97,8 +107,8 @@ of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run end
 |---|---|
 | `make` | compiles the MTJ model with OpenVAF and the controller image for d_cosim |
 | `make test` | what CI runs: the build, the generator and controller tests, then sign-off |
-| `make demo` | the whole-core bench with its controller at tt |
-| `make generate` | rewrites the generated netlists and decks |
+| `make demo` | the macro testbench at tt, about 17 minutes on one core; it prints each command the host completes, with the simulated time, and ends with the figures |
+| `make generate` | rewrites the generated testbench decks (macro, wake, update, powercycle) and their start states |
 | `signoff sim signoff/nvtcam.toml BENCH --corner tt --samples 0` | one testbench at one corner |
 
 Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK under
