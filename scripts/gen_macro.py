@@ -160,7 +160,7 @@ def state_vector(flags, time, prefix):
             for mtj in (1, 2):
                 name = f"{prefix}{index}_{column}_{mtj}"
                 lines.append(f"meas tran {name} find v(n.xcore.xa.nb{mtj}_{index}_{column}#s) at=$&{time}")
-                names.append(f"$&{name}")
+                names.append(f"($&{name})")
         lines.append(wrap(names, f"compose {prefix}{index} values "))
     return lines
 

@@ -118,7 +118,7 @@ def word_state(index, time, prefix, node=state_node):
         for mtj in (1, 2):
             name = f"{prefix}_{column}_{mtj}"
             lines.append(f"meas tran {name} find {node(index, column, mtj)} at=$&{time}")
-            names.append(f"$&{name}")
+            names.append(f"($&{name})")
     lines.append(gen_macro.wrap(names, f"compose {prefix} values "))
     return lines
 

@@ -95,6 +95,28 @@ first pulse). The MTJ model flips after 3.08 ns at a constant current above eith
 current, holds at 60 uA, and holds through twenty 1.5 ns pulses of 150 uA at 50 MHz
 (`benches/mtj.sp`, run by `make unit`).
 
+## Controller commands
+
+You drive the macro through a valid and ready command port at 100 MHz. Each command gets one
+response with hit, the lowest matching word, the raw match vector and an error flag.
+
+| opcode | command | what the controller does |
+|---|---|---|
+| 0 | search | key and care mask; two cycles, three after any time with ACT low |
+| 1 | write | one word: clear valid, set data, clear data, set valid |
+| 2 | invalidate | clears the word's valid cell |
+| 3 | init | sets and clears one word's valid cell, for a word never written |
+| 4 | sleep | turns off the core's and the controller's footers |
+| 5 | wake | waits 26 cycles and for GOOD, then raises ACT |
+| 6 | load | one word of a table load, addresses 0 to 7 in order |
+| 7 | load empty | a word of a table load left invalid |
+
+A table load takes 24 cycles for its twelve pulses when you offer the eight commands back to
+back. A command in sleep other than wake, any command while GOOD is low, and a load command out
+of order get an error response. A GOOD loss during a command ends it with no further pulse and
+an error response. A GOOD loss in the second pulse of a load leaves every word valid with its
+old data, which `signoff/pending` lists.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine. `make test`
