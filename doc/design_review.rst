@@ -215,20 +215,27 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
      - The whole-core testbench slept for one clock, so the first search after a real wake never
        ran, and the controller's wake wait was shorter than the footer's ramp at ss.
      - A
-     - Not built yet (wake testbench, controller wait).
-     - Open, on the pending list.
+     - The controller waits 26 cycles (260 ns against the 208 ns ramp at ss) and for GOOD after
+       a wake, and can leave reset asleep. The ``wake`` testbench starts from the sleep
+       operating point and searches in the first allowed cycle.
+     - Project row ``wake_errors`` at every corner: 0 at tt, ff and fs; open at ss and sf, whose
+       runs did not finish.
    * - R17
      - The standby and power rows leave out the controller.
      - A
-     - Not built yet (controller footer and always-on part).
-     - Open, on the pending list.
+     - The controller is split into a main part behind its own footer (``ctrl_sleep``) and an
+       always-on part of 8 flip-flops that answers commands in sleep.
+     - Controller testbench. The standby and power rows do not count the controller yet
+       (``controller_power`` on the pending list).
    * - R18
      - A whole-core time point costs about 175 ms and XSPICE forces trtol to 1, so no whole-core
        run with the controller finishes.
      - A
-     - Not built yet (simulator settings, table load, runs under 400 ns). The word, energy and
-       standby testbenches now start awake with the reservoirs at their levels.
-     - Open for the macro and powercycle testbenches, on the pending list.
+     - Gear with reltol 1e-3, xtrtol 7 and Sparse, compared with a tight run over a write
+       (Design notes). The macro testbench loads the table and searches in 400 ns, the wake
+       testbench runs 325 ns and the update testbench 225 ns.
+     - The macro run takes about 17 CPU-minutes at tt, over the 10 planned. The powercycle
+       testbench is not rebuilt yet. Both stand open on the pending list.
    * - R19
      - The column's virtual ground rose by 200 mV at tt against the 60 mV that the footer was
        sized for.
@@ -272,15 +279,17 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
    * - F4
      - The whole-core sequence as first planned is over 1.5 us.
      - A
-     - Not built yet for the macro and powercycle testbenches. The word, energy and standby
-       testbenches start from the awake state.
-     - Open, on the pending list.
+     - Load and searches in one run, wake and searches in another, each from the state a
+       start-up leaves. The powercycle testbench is not rebuilt yet.
+     - ``macro``, ``wake`` and ``update`` testbenches; ``power_loss`` open.
    * - F5
      - A GOOD dip during a load's clear-data pulse, followed by the final set-every-valid, leaves
        a word valid with all data don't-care.
      - A
-     - Not built yet (table load and its abort).
-     - Open, on the pending list.
+     - Twelve-pulse table load with an abort on any GOOD loss. A loss in pulse 2 still leaves
+       every word valid with its old data, because pulse 1 has set every valid cell.
+     - Controller testbench: a GOOD loss in each pulse of a load. The two pulse-2 cases stand
+       as listed misses (``load_cut_in_pulse_2``).
    * - F6
      - 50 mV below 1.65 V must also hold the reference's spread and the comparators' offset.
      - B
@@ -291,8 +300,9 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
      - GOOD had nowhere to act, the monitor no READY input, and SEL was one-hot in a load.
      - B
      - ``core_gate`` makes GOOD from SUPPLY_OK and READY and gates ACT, SRCH, SET and CLR.
-       The all-word pulses and the controller's sleep part are not built yet.
-     - Partly open, on the pending list.
+       The table load selects every word in its all-word pulses, and the controller's
+       always-on part answers commands in sleep.
+     - Controller testbench; ``macro`` and ``wake`` testbenches.
    * - F8
      - The margin table was taken with 1.65 V word lines.
      - B
