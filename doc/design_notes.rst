@@ -384,6 +384,17 @@ Table load drains the rails' reservoirs
    The row stays open until the pumps run in the whole-core testbenches and hold the rails
    through a load, or the controller waits for them.
 
+All-word set short at 1.08 V
+   In sign-off the macro testbench at sf and fs (1.08 V) left the second MTJ of word 7's valid
+   cell low after the load, and read no other write error. Word 7 is loaded empty, so its valid
+   cell must go from 1 (high, low) to X in the first pulse and to 0 in the second. The first
+   pulse sets the valid cell of all eight words at once through the one valid-column driver,
+   and at 1.08 V, on rails already drawn down, it did not raise that MTJ. The cell then read
+   (low, low), which is X, and the empty word matched every key: five search errors at each of
+   the two corners. At tt and ff the same pulse wrote every cell. The currents of the eight
+   cells in that pulse have not been looked at yet, so the fix (a longer pulse, a stronger
+   valid-column driver, or two half-table pulses) is open.
+
 Macro testbench over its CPU budget
    The load and five searches take 5,451 time points (about 0.19 s each) and 1,029 s of CPU at
    tt, against 600 s planned. The twelve write pulses take about 300 time points each, set by the
@@ -401,6 +412,37 @@ Standby current over its limit
    215 nA at ff, 1.32 V, 105 C, of which the footer takes 61 nA. The first landing read 182 nA
    after a 4 us drift. The rest has grown with the row drivers' large devices, the isolated
    wells and the supply, and it is not broken down by block yet.
+
+Sign-off run over 30 minutes
+   The clean-clone CI run of commit 6654665 took 48 minutes on 8 cores. The time between each
+   run's deck and its last output line, summed over each testbench's runs, was:
+
+   ===========  ====  ============  ==============
+   testbench    runs  sum (min)     longest (min)
+   ===========  ====  ============  ==============
+   rails        10    92.7          12.2
+   cell         310   62.6          0.3
+   macro        5     55.4          14.4
+   wake         5     30.5          11.7
+   word         11    28.1          2.8
+   update       1     8.0           8.0
+   energy       1     4.6           4.6
+   standby      1     2.1           2.1
+   row_driver   11    1.6           0.1
+   ===========  ====  ============  ==============
+
+   The macro and wake runs at ss and the five powercycle runs stopped at their limits, and
+   their last output came before that, so their share is larger than the table shows. The
+   rails, macro and wake runs are each longer than a quarter of the whole run, so the last of
+   them sets its end. By hand the word testbench now takes 130 to 150 s of CPU a run and the
+   cell testbench 9 to 12 s.
+
+Wrong decisions undercounted
+   The cell testbench counted 2 wrong decisions in 296 mismatch runs in the landing before. Its
+   compose lines listed the measured values as ``$&a $&b``, and ngspice reads a negative value
+   after another as a subtraction, so a MATCH level of -4.7e-11 V merged two cells into one
+   value. Every measured value in a compose line is now in parentheses. The next sign-off run
+   counted 21 wrong runs of 297, 19 of them at fs, -40 C.
 
 Corner crossings, run once
    With the first landing's word lines the cell bench was run once by hand, without mismatch,

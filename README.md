@@ -59,23 +59,23 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 
 | figure | limit | value | testbench, corners |
 |---|---|---|---|
-| sensing margin, both polarities | at least 150 mV | 78.9 mV over 296 mismatch runs; without mismatch 86 mV at fs, -40 C and 105 to 146 mV elsewhere | cell, every corner |
-| wrong decisions at MATCH | 0 | 0 without mismatch at every corner; 2 of 296 mismatch runs wrong (ff and fs, -40 C) | cell, every corner |
-| largest gate-source voltage of the select pairs | at most 1.65 V | 1.551 to 1.566 V | cell, every corner |
+| sensing margin, both polarities | at least 150 mV | 78.9 mV over 297 mismatch runs (3 stop in the operating point at -40 C); without mismatch 86 mV at fs, -40 C and 105 to 145 mV elsewhere | cell, every corner |
+| wrong decisions at MATCH | 0 | 0 without mismatch at every corner; 21 of 297 mismatch runs wrong, 19 of them at fs, -40 C | cell, every corner |
+| largest gate-source voltage of the select pairs | at most 1.65 V | 1.551 to 1.565 V | cell, every corner |
 | largest voltage on a row-driver device | at most 1.65 V | 1.616 to 1.641 V | row_driver, every corner |
 | row-driver supply current, worst state | at most 5000 nA | 2820 nA (2020 nA from VDD and VPP, against 2190 nA of off current) | row_driver, ff, 1.32 V, 105 C |
 | one-bit miss latency, worst of both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.78 ns (ss, 105 C) | word, every corner |
-| window slack over the slowest one-bit miss | at least 0.3 ns | 0.134 ns at sf, 105 C; 0.30 to 0.53 ns at tt, ss and fs | word, every corner |
-| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.40 mV | word, ff |
-| EN to READY | at most 1000 ns | 183 ns (ff, -40 C) to 878 ns (ss, 105 C) | rails, every corner |
+| window slack over the slowest one-bit miss | at least 0.3 ns | 0.137 ns at sf, 105 C; 0.19 to 0.26 ns at sf, -40 C and ff, -40 C; up to 0.53 ns elsewhere | word, every corner |
+| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.39 mV | word, ff |
+| EN to READY | at most 1000 ns | 182 ns (ff, -40 C) to 878 ns (ss, 105 C) | rails, every corner |
 | rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 110.1 mV, set by the write pulse and the ACT edges; search trains 9 to 26 mV | rails, every corner |
 | largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.716 V | rails, every corner |
 | search energy, every key bit 1 | at most 400 fJ per bit | 472.5 fJ (60.5 pJ per search over 128 bits) | energy, tt |
 | power at 10 million searches per second | at most 1 mW | 0.68 mW (search path; the supply's idle current, 37 to 46 uA at tt in the rails testbench, is not in it) | energy, tt |
 | standby current, array gated off | at most 200 nA | 214.9 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 154 nA) | standby, ff, 1.32 V, 105 C |
-| table load and searches: search errors, write errors, flipped MTJs | 0 | 1, 0 and 0 at tt, by hand from sign-off's deck (1,029 s of CPU); the load drains the rails' reservoirs (VPP 1.55 to 1.19 V), and the key-0 misses then read as matches | macro, every corner |
-| wrong responses after a wake from the settled sleep state | 0 | 0 at tt, ff and fs; sf and ss did not finish in 10 minutes | wake, every corner (signoff sim) |
-| single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 (340 s of CPU) | update, tt (signoff sim) |
+| table load and searches: search errors, write errors, flipped MTJs | 0 | 1, 0, 0 at tt and ff; 5, 1, 0 at sf and fs; ss did not finish in 20 minutes. The load drains the rails' reservoirs (VPP falls from 1.55 V to between 1.14 and 1.20 V), so the key-0 misses read as matches, and at 1.08 V word 7, loaded empty, reads valid | macro, every corner |
+| wrong responses after a wake from the settled sleep state | 0 | 0 at tt, ff, sf and fs; ss did not finish in 15 minutes | wake, every corner |
+| single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 | update, tt |
 | MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, every corner |
 
 The word-line rails in the cell, word, energy, macro, wake and update testbenches are the
@@ -136,8 +136,10 @@ of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run end
 Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian.
 
-`.ci/run` on a clean clone took 42 minutes on 8 cores (`make test` 2,503 s; 2,328 s in an earlier
-run of the same netlists) and ended SIGNOFF OPEN. The cell testbench's 300 runs and the rails testbench's ten 2.2 us runs take most of it. The macro and powercycle testbenches stop at their time limit.
+`.ci/run` on a clean clone of commit 6654665 took 48 minutes on 8 cores (2,893 s, of which
+`make test` 2,890 s) and ended SIGNOFF OPEN. That is over the 30 minutes aimed at. The design notes
+(section Sign-off run over 30 minutes) give where the time goes. The powercycle testbench
+stops at its 2-minute limit.
 
 ## Documents
 
