@@ -329,6 +329,20 @@ Table load cut after its first pulse
    the window, since only a set raises the MTJ that a 0 needs. A setting of every valid cell
    once after manufacture, and a load of eleven pulses, would close it and is not built.
 
+Host output held back in d_cosim
+   The host script's progress lines reached the log only when ngspice ended, because Icarus
+   buffers its output when it writes to a file or a pipe. Each line is now flushed as it is
+   written, so ``make demo`` shows the commands as ngspice reaches them.
+
+Struct members in always_comb
+   Icarus printed dozens of "sorry" warnings for struct member selects inside ``always_comb`` in
+   the main controller's next-state block. That block is written as ``always @*``.
+
+Wake run against an empty stand-in
+   The first Icarus run of the wake sequence read two wrong searches, because the core's
+   behavioural stand-in starts with every MTJ low and the wake run loads nothing. The testbench
+   now writes the pattern file's table into the stand-in before a wake or update run.
+
 Testbench gap on the precharge cycle
    The first controller testbench never searched straight after a write or a reset, so a
    controller with no precharge cycle passed. Command streams that search right after every
@@ -412,6 +426,13 @@ Standby current over its limit
    215 nA at ff, 1.32 V, 105 C, of which the footer takes 61 nA. The first landing read 182 nA
    after a 4 us drift. The rest has grown with the row drivers' large devices, the isolated
    wells and the supply, and it is not broken down by block yet.
+
+Rails runs over their limit on a busy machine
+   A clean-clone CI run of commit 1795ccf failed because 8 of the 10 rails runs had not
+   finished within their 15-minute limit while other simulations shared the machine. In the
+   later clean runs, with nothing else running, the longest took 12.2 minutes. The limit is
+   now 30 minutes. The runs themselves are no faster, so the rails testbench stays the largest
+   share of the sign-off time.
 
 Sign-off run over 30 minutes
    The clean-clone CI run of commit 6654665 took 48 minutes on 8 cores. The time between each

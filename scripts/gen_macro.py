@@ -248,24 +248,16 @@ def macro_deck(words, vvp, wake=False, update=None):
               "option sparse",
               f"tran 200p {UPDATE_STOP_TIME if update else WAKE_STOP_TIME if wake else STOP_TIME} 0 1n",
               "let half = vecmax(v(vdd)) / 2", ""]
-    if update:
+    if update or wake:
+        figure, meaning = ("write_errors", "off the updated table") if update else ("flipped_mtjs", "that left the stored table")
         lines += ["* done closes the searches", "meas tran t_done when v(done)=$&half rise=1", "let t_end = t_done + 2n", ""]
         lines += ["* every MTJ at the end"]
         lines += state_vector(flags, "t_end", "e")
         lines += expected_vectors(flags)
-        lines += ["", "* count MTJs off the updated table"]
-        lines += ["let write_errors = 0"]
+        lines += ["", f"* count MTJs {meaning}"]
+        lines += [f"let {figure} = 0"]
         for index in range(WORDS):
-            lines.append(f"let write_errors = write_errors + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
-    elif wake:
-        lines += ["* done closes the searches", "meas tran t_done when v(done)=$&half rise=1", "let t_end = t_done + 2n", ""]
-        lines += ["* every MTJ at the end"]
-        lines += state_vector(flags, "t_end", "e")
-        lines += expected_vectors(flags)
-        lines += ["", "* count MTJs that left the stored table"]
-        lines += ["let flipped_mtjs = 0"]
-        for index in range(WORDS):
-            lines.append(f"let flipped_mtjs = flipped_mtjs + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
+            lines.append(f"let {figure} = {figure} + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
     else:
         lines += ["* the eighth response closes the load; done closes the searches",
                   "meas tran t_written when v(resp3)=$&half rise=1",
@@ -285,12 +277,8 @@ def macro_deck(words, vvp, wake=False, update=None):
     lines += ["meas tran vpp_min min v(vpp)", "meas tran vnn_max max v(vnn)",
               "let search_errors = serr", "let command_errors = cerr", "let responses = resp",
               "let done_ns = t_done * 1e9"]
-    if update:
-        lines += ["print search_errors write_errors command_errors responses done_ns vpp_min vnn_max"]
-    elif wake:
-        lines += ["print search_errors flipped_mtjs command_errors responses done_ns vpp_min vnn_max"]
-    else:
-        lines += ["print search_errors write_errors flipped_mtjs command_errors responses done_ns vpp_min vnn_max"]
+    figures = ["search_errors"] + ([] if wake else ["write_errors"]) + ([] if update else ["flipped_mtjs"])
+    lines += ["print " + " ".join(figures + ["command_errors", "responses", "done_ns", "vpp_min", "vnn_max"])]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -82,7 +82,8 @@ The word-line rails in the cell, word, energy, macro, wake and update testbenche
 supply's own reservoirs, charged to their levels, because the supply's operating point in the
 awake state does not converge (Design notes, section Awake operating point). The rails
 testbench shows the supply's start-up and regulation. Without the pumps the twelve pulses of a
-table load draw the reservoirs down by about 360 mV, which is why the macro testbench misses.
+table load draw VPP down by about 360 mV (macro testbench at tt, sign-off run), which is why
+the macro testbench misses.
 
 The whole-core testbenches run with reltol 1e-3, xtrtol 7 and Sparse, which the design notes
 compare with a tight run over a write (Design notes, section Whole-core runs too slow for
@@ -129,7 +130,7 @@ of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run end
 |---|---|
 | `make` | compiles the MTJ model with OpenVAF and the controller image for d_cosim |
 | `make test` | what CI runs: the build, the generator and controller tests, then sign-off |
-| `make demo` | the macro testbench at tt, about 17 minutes on one core; it prints each command the host completes, with the simulated time, and ends with the figures |
+| `make demo` | the macro testbench at tt, about 17 minutes on one core (1,029 s of CPU in a run by hand); it prints each command the host completes, with the simulated time, and ends with the figures |
 | `make generate` | rewrites the generated testbench decks (macro, wake, update, powercycle) and their start states |
 | `signoff sim signoff/nvtcam.toml BENCH --corner tt --samples 0` | one testbench at one corner |
 
@@ -137,7 +138,8 @@ Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK un
 `$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian.
 
 `.ci/run` on a clean clone of commit 6654665 took 48 minutes on 8 cores (2,893 s, of which
-`make test` 2,890 s) and ended SIGNOFF OPEN. That is over the 30 minutes aimed at. The design notes
+`make test` 2,890 s) and ended SIGNOFF OPEN. A second run on commit 7919dcc, which changed only
+documents and the pending list's reasons, took 2,878 s and ended the same way. That is over the 30 minutes aimed at. The design notes
 (section Sign-off run over 30 minutes) give where the time goes. The powercycle testbench
 stops at its 2-minute limit.
 
