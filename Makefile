@@ -31,6 +31,7 @@ check-generated:
 	diff $(BUILD)/generated/benches/wake.sp benches/wake.sp
 	diff $(BUILD)/generated/benches/update.sp benches/update.sp
 	diff $(BUILD)/generated/benches/powercycle.sp benches/powercycle.sp
+	diff $(BUILD)/generated/benches/powercut.sp benches/powercut.sp
 	@echo "generated files are current"
 
 # Unit tests of the scripts and the controller's own testbench

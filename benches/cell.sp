@@ -1,12 +1,4 @@
 NVTCAM cell testbench
-* One column of eight cells with their MTJs and match-line sense, its column driver, one row driver
-* on the word-line rails, the timing block, the INV1 trip bias and a two-seventeenth slice of the
-* footer shared by two columns, so each cell sees the drops of a full-array search with every key
-* bit 1. Column A runs with feedback, column B holds VF at its start value. Two searches (key 1,
-* then key 0) run over the stored values 0 1 X 0 1 X 1 0, and each cell's decision is read at
-* its MATCH output. The word-line rails are the supply's own reservoirs, charged to their levels.
-* Over the 18 ns of the run the supply's bias-good delay would keep its pumps idle, so only the
-* reservoirs act; the rails testbench shows the start-up and the regulation.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

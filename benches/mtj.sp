@@ -1,6 +1,4 @@
 NVTCAM MTJ model testbench
-* Constant currents above and below the critical currents, in both directions, and a train
-* of twenty half-switching-time pulses at 50 MHz.
 
 .include ../spice/mtj_bench.sp
 

@@ -1,8 +1,4 @@
 NVTCAM word-line supply testbench
-* The word-line supply with its eight row drivers, each row loaded by 17 select pairs with
-* their MTJs, and the 17 column drivers that drive the search lines through those pairs.
-* The cells' write access, buffer and feedback devices are left out, because they couple
-* nothing into WLN or WLP_B through a channel.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

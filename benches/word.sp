@@ -1,12 +1,4 @@
 NVTCAM word testbench
-* The core's search path with its eight words, awake from the start, driven through 300 Ohm from
-* the testbench in place of the controller. The word-line rails are the supply's reservoirs,
-* charged to their levels; the rails testbench shows the supply's start-up and regulation, and
-* its bias-good delay would keep the pumps idle over this run in any case. Words 0 and 1
-* differ in bits 0 and 15, so each key below gives one of them a one-bit miss at an end column:
-* search 1 in the strong polarity, search 2 in the weak one. Search 3 is a full match on word 0
-* for the match-line droop. The other six words miss everywhere and load every column line as in
-* the full array.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

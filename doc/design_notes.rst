@@ -142,11 +142,19 @@ Clamp one threshold above VDD
    with the supply. At ss, 1.32 V and -40 C the cell bench measured 1.87 V of gate-source voltage
    on T2, over the 1.65 V limit.
 
-Step to VDD and ground lost on ACT edges
-   The first driver on the rails stepped WLN to VDD and WLP_B to ground before switching to
-   the rails, with 127 devices. The step pulse was lost in the thick level shifter at ss, and
-   most of the VPP charge on each ACT edge was the 144 um pull-up's own channel charge anyway.
-   The step was removed, which left 68 devices.
+Rails drained by every row edge
+   Each row that turned on took its whole swing from the rails, about 1.5 pC from each, so an
+   ACT edge or an all-word pulse took 12 pC from each 200 pF reservoir. The first driver on the
+   rails had stepped the lines to VDD and ground with a timed pulse, which was lost in the thick
+   level shifter at ss and was removed. The step is back, sensed rather than timed. XNS (32 um
+   PMOS from VDD, n-well on VPP) raises WLN once XND's gate is low, and XPS (32 um isolated NMOS
+   to VSSA) lowers WLP_B once XPU is off. An inverter on each line ends its step and only then
+   lets the rail's switch on, so break-before-make holds by construction. In the row-driver
+   testbench the charge of an ACT edge fell from 1,519 to 870 fC on VPP and from 1,360 to
+   626 fC on VNN at tt, the select time at ss grew from 2.81 to 3.05 ns, and the worst device
+   stayed at 1.643 V or below. The rails testbench by hand read 57.9 mV of ripple at tt, -40 C
+   (71.9 mV before) and 100.4 mV at ff, -40 C (110.1 mV), where the supply's own dead band and
+   overshoot now set the figure.
 
 Shifter nodes coupled past their rails
    The gate edges of the input devices coupled the level shifters' nodes up to 0.33 V past
@@ -221,6 +229,15 @@ Awake operating point
    devices. The cell, word, energy, macro, wake and update testbenches therefore take the rails
    from the reservoirs alone (subcircuit wl_reservoir, the same one the supply uses).
 
+   The macro and update testbenches now run the real supply. A node set of its awake state did
+   not converge at tt: the whole core converges only through dynamic gmin stepping, which
+   starts at 1e-3 S and drops a node set after its first step. An ``.ic`` holds its node
+   through the stepping and releases it at the first time step, so these testbenches hold 28
+   nodes of the supply at their awake values (comparators reading the rails reached, READY and
+   its latches set, the rings parked, the clamp off, the pumps idle). With READY held as well
+   the operating point converges at tt, ss, ff, sf and fs. At ss the clamp's comparator reads the
+   span as over its level and acts from the first time step, as it would on chip.
+
 Supply step stalls the simulator
    A step from 1.08 to 1.32 V in 20 ns stopped ngspice in the VNN pump's isolation diode at tt,
    105 C and at ss, -40 C. The rails testbench now ramps the step over 100 ns.
@@ -265,6 +282,37 @@ Negative values in compose
    ``compose v values 1 -2`` reads ``1 -2`` as one expression, -1. Every maximum or minimum of
    values that can be negative is now taken by arithmetic on vectors.
 
+Sparse pivots at ss, -40 C
+   The macro testbench at ss, -40 C printed nothing within its limit. Over its first 20 ns it
+   took the same 854 iterations and 78 time points as at tt, but 216 s of CPU against 30 s,
+   161 s of it in factoring. Sparse had taken off-diagonal pivots while gmin stepping at that
+   corner and kept them, and the fill-in grew from 40,583 to 203,261 entries. With pivtol 1e-18
+   and pivrel 1e-8 it keeps the diagonal (fill-in 32,883 at ss, 25,424 at tt), with the same
+   iterations and time points, and the whole run at ss took 846 s. Every whole-core testbench
+   uses these thresholds.
+
+Powercycle testbench rebuilt
+   The first powercycle testbench powered the whole core up from zero and ran seven rounds over
+   3 us, so it never finished. It is now two decks of under 400 ns that start awake with the
+   table in the MTJs: a ramp at 1 V/us from 1.04 V, 50 mV above the highest trip, to 0.7 V during
+   a search train, and a cut in one pulse of a single-word write followed by a search, one run
+   per pulse. The four cuts with their checks would take about 560 ns in one run. The ramp
+   stopped at tt in the isolation diode as GOOD fell, until breakpoints every 0.5 ns over the
+   monitor's trip range kept the steps short there, and its operating point failed at ss,
+   -40 C with VDD at 1.04 V, so VDD now starts at the corner's supply and falls to 1.04 V over
+   the first 30 ns. Both decks keep the rails on the reservoirs with READY held.
+
+Isolation diode stops the whole-core runs
+   The macro testbench with the supply in stopped at ss, -40 C at 351.8 ns with "timestep too
+   small" in the p-well to deep n-well diode of row driver 0's isolation box, and an earlier
+   deck at tt at 104 ns in the same device. The kit models that diode with 500 kOhm in series
+   and no capacitance, so its inner node hangs on picoamperes. A gmin of 1e-11 S stopped at the
+   same instant. With a 0.5 ns maximum step in place of 1 ns the run passed at ss (1,263 s of
+   CPU, 6,381 time points), but the wake testbench then stopped at ss at 9 ns in the same
+   device, where 0.2 ns passed and a 1e12 Ohm rshunt and trapezoidal integration did not. The
+   macro, wake and update testbenches now take at most 0.2 ns steps. This avoids the stops
+   rather than removes their cause, so another deck or corner can still meet one.
+
 Control-section syntax
    ``>`` in an ngspice control line is an output redirection, so a vector comparison silently
    wrote a file. The benches use ``gt`` and ``lt``. A ``.param`` is not a vector in the control
@@ -297,6 +345,20 @@ Supply monitor too slow with an rppd divider
    sat on the sense node. A rhigh divider with a MIM capacitor across the upper resistor, and an
    NMOS first stage against a current-limited thick-oxide load, brought the lag to 5 ns at tt.
    At ss and fs it is still 11 to 14 ns against the 10 ns target.
+
+GOOD too slow for a cut in a write
+   In the powercut testbench at tt a cut in the last pulse of a write was never seen by the
+   controller, because GOOD reached it 17 ns after the write's last edge. The monitor's own
+   figure had hidden the core gate: read at the core gate's output, GOOD fell 25.4 ns (ss) and
+   21.4 ns (fs) after VDD crossed the trip on a 1 V/us ramp, and at ss and fs, -40 C it never
+   fell on a 3 ns step to 0.7 V, because the gate's thick-oxide stages barely conduct there. The
+   two devices that pull GOOD low are now thin oxide (each sits with no voltage across it in
+   sleep), the detector's output node lost its feedback capacitor and part of its load, the
+   reference capacitor grew so that the reference leads a falling supply, and a 2.8 um MIM from
+   the reference to SLEEP cancels its overshoot at wake. In the block testbench GOOD now falls
+   within 8.0 ns of the trip on the ramp and within 14.9 ns of the start of the step at every
+   corner and both temperature ends. Both blocks draw about 0.9 nA more in sleep at ff,
+   1.32 V, 105 C, from the gate current of the thin devices that are on there.
 
 Monitor sleep current
    The monitor's sleep current first read 2 to 200 nA. The reference node discharged through
@@ -395,19 +457,35 @@ Table load drains the rails' reservoirs
    the 4.7 pC of the eight lines alone. The bench runs the rails on the reservoirs because the
    supply's awake operating point does not converge, so the pumps' recovery is not in it; the
    rails testbench shows dips of 61 to 110 mV on a single all-word pulse with the pumps running.
-   The row stays open until the pumps run in the whole-core testbenches and hold the rails
-   through a load, or the controller waits for them.
+   With the real supply in the testbench and the rows stepped to VDD and ground first, the same
+   run at tt (sign-off's deck by hand, ``signoff sim``) answered every key right, wrote every
+   MTJ and flipped none. VPP fell to 1.45 V at 87 ns during the all-word pulses and the pump
+   brought it back before the searches. That dip is still far over the 30 mV that the plan
+   allows the rails.
 
-All-word set short at 1.08 V
-   In sign-off the macro testbench at sf and fs (1.08 V) left the second MTJ of word 7's valid
-   cell low after the load, and read no other write error. Word 7 is loaded empty, so its valid
-   cell must go from 1 (high, low) to X in the first pulse and to 0 in the second. The first
-   pulse sets the valid cell of all eight words at once through the one valid-column driver,
-   and at 1.08 V, on rails already drawn down, it did not raise that MTJ. The cell then read
-   (low, low), which is X, and the empty word matched every key: five search errors at each of
-   the two corners. At tt and ff the same pulse wrote every cell. The currents of the eight
-   cells in that pulse have not been looked at yet, so the fix (a longer pulse, a stronger
-   valid-column driver, or two half-table pulses) is open.
+All-word clear took both MTJs of the valid cell at 1.08 V
+   In sign-off the macro testbench at ss, sf and fs (1.08 V) left word 7's valid cell (low,
+   low) after the load, which reads like X, so the empty word matched every key. The landing
+   before blamed the first pulse, but the waveforms at ss, -40 C show that pulse raising the
+   cell to X in every word. The second pulse, which clears every valid cell at once, drew
+   eight cells' clear current from the valid column's WBL driver, sized for one cell. WBL sagged
+   to 0.94 V and MID to 0.64 V once the first MTJ had gone low, so the partner MTJ, which must
+   keep its state, carried 46 uA against its 40 uA critical current and went low 3.5 ns later.
+   The final pulse set the valid cells of words 0 to 6 again and hid the fault there. The WBL
+   driver is now 96 um with a two-stage taper, and the rerun at ss, -40 C (stand-in rails)
+   wrote every MTJ and left word 7 empty.
+
+Searches write every cell before the monitor trips at ss
+   The powercycle testbench at ss, -40 C ends its ramp with 101 MTJs flipped, every one in the
+   search that started at 166 ns with VDD at 0.913 V, before the monitor tripped at 0.89 V. The
+   key with every bit 1 drives about 130 uA through both MTJs of every cell, against the 70 uA
+   critical current, because the word lines stay on their rails while VDD falls. The search-line
+   pulse grows as VDD falls, from 1.96 ns at 1.035 V to 2.84 ns at 0.935 V and 3.11 ns at
+   0.915 V, and there it outlasts the MTJs' 3 ns switching time. The MTJ model's 3 ns was
+   chosen as twice the longest window at the supply's low end, which does not hold below about
+   0.92 V at ss. At tt, ff, sf and fs the ramp flips nothing. The fix must bound the window
+   below the monitor's trip (a window less steep in VDD, or the search current cut with the
+   supply) or raise the trip at the slow corner, and is open.
 
 Macro testbench over its CPU budget
    The load and five searches take 5,451 time points (about 0.19 s each) and 1,029 s of CPU at

@@ -68,11 +68,16 @@ rtl-synth: $(RTL_SOURCES)
 	yosys -q -l $(BUILD)/rtl_synth.log -p "read_slang $(RTL_SOURCES); synth -top nvtcam_ctrl; select -assert-none t:\$$dlatch* t:\$$_DLATCH*; select -assert-none o:* %ci1 c:* %i t:\$$_DFF* %d; tee -q -o $(BUILD)/rtl_synth_ctrl.stat stat; design -reset; read_slang $(RTL_SOURCES) --top nvtcam_ctrl_aon; synth -top nvtcam_ctrl_aon; select -assert-max $(AON_FLOPS) t:\$$_DFF*; tee -q -o $(BUILD)/rtl_synth_aon.stat stat"
 	@echo "rtl-synth: flip-flops $$(awk '/\$$_DFF/ {n += $$1} END {print n}' $(BUILD)/rtl_synth_ctrl.stat) in nvtcam_ctrl, $$(awk '/\$$_DFF/ {n += $$1} END {print n}' $(BUILD)/rtl_synth_aon.stat) of them always on"
 
-# Image of the powercycle bench, whose host keeps its state through the controller's resets
+# Images of the powercycle benches: the search train through a supply ramp, and a write
+# with a supply cut in the pulse that the deck selects
 POWER_SOURCES := benches/cosim/power_script.sv benches/cosim/power_host.sv
 
-rtl: $(BUILD)/power_host.vvp
+rtl: $(BUILD)/power_host.vvp $(BUILD)/powercut_host.vvp
 
 $(BUILD)/power_host.vvp: $(RTL_SOURCES) $(POWER_SOURCES) tests/cases/power_pattern.svh
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -I tests/cases -s power_host -o $@ $(RTL_SOURCES) $(POWER_SOURCES)
+
+$(BUILD)/powercut_host.vvp: $(RTL_SOURCES) $(POWER_SOURCES) tests/cases/power_pattern.svh
+	@mkdir -p $(BUILD)
+	$(IVERILOG) -I tests/cases -s power_host -Ppower_host.CUT_RUN=1 -o $@ $(RTL_SOURCES) $(POWER_SOURCES)

@@ -8,7 +8,7 @@ rm -rf "$out" "$out.log"
 mkdir -p build
 
 # Run the macro testbench at tt in the background
-echo "demo: the macro testbench at tt, about 17 minutes on one core"
+echo "demo: the macro testbench at tt, about 25 minutes on one core"
 signoff sim signoff/nvtcam.toml macro --corner tt --samples 0 -j 1 --out "$out" > "$out.log" 2>&1 &
 run=$!
 

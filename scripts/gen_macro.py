@@ -24,13 +24,38 @@ BLOCKS = ["mtj_bench", "cell", "match_sense", "column_driver", "row_driver", "co
           "sleep_switch", "supply_monitor", "trip_bias",
           "wl_comparator", "wl_control", "wl_dividers", "wl_oscillator", "wl_reference", "wl_vnn_clamp", "wl_vnn_pump", "wl_vpp_pump", "wl_reservoir", "wordline_supply", "word", "array", "core"]
 
-# The macro bench runs the search path on the supply's reservoirs, without the pumps
+# The wake bench runs the search path on the supply's reservoirs, without the pumps
 PATH_BLOCKS = ["mtj_bench", "cell", "match_sense", "column_driver", "row_driver", "core_gate", "timing",
                "sleep_switch", "supply_monitor", "trip_bias", "wl_reservoir", "word", "array", "core"]
 
 # Rail levels the reservoirs start from, those of the supply
 VPP_LEVEL = 1.55
 VNN_SPAN = 1.55
+
+# Awake state of the word-line supply, held through the operating point by .ic.
+# A node set is not enough: the whole core converges only by dynamic gmin stepping, which starts
+# at 1e-3 S and drops a node set after its first step, and the stepping then stalls where the
+# supply's latches, comparators and rings must flip together. READY and SUPPLY_OK are held too,
+# because GOOD gates the whole core. Every value is that of a supply with its rails at their levels. A
+# comparator that reads its rail otherwise at a corner acts from the first time step.
+AWAKE = [
+    ("supply monitor, supply good", {"supply_ok": "{vdd}"}),
+    ("comparators, rails reached", {"xwl.reqp": "0", "xwl.reqn": "0", "xwl.over": "0"}),
+    ("control latches, READY set", {
+        "xwl.xctl.okd": "{vdd}", "xwl.xctl.seenp": "{vdd}", "xwl.xctl.seenn": "{vdd}",
+        "xwl.xctl.qp": "{vdd}", "xwl.xctl.qn": "{vdd}", "ready": "{vdd}"}),
+    ("rings parked with PH2 high", {
+        "xwl.runp": "0", "xwl.runn": "0", "xwl.xpp.ph1": "0", "xwl.xpp.ph2": "{vdd}",
+        "xwl.xpn.ph1": "0", "xwl.xpn.ph2": "{vdd}"}),
+    ("clamp off, level shifters on VNN", {
+        "xwl.dis": "0", "xwl.xcl.sa": f"{{vdd-{VNN_SPAN}}}", "xwl.xcl.sb": "{vdd}",
+        "xwl.xcl.la": f"{{vdd-{VNN_SPAN}}}", "xwl.xcl.lb": "{vdd}"}),
+    ("idle pumps, flying nodes at their rails", {
+        "xwl.xpp.f1": f"{VPP_LEVEL}", "xwl.xpp.f2": f"{VPP_LEVEL}",
+        "xwl.xpp.ga": "{vdd}", "xwl.xpp.gb": "{vdd}",
+        "xwl.xpn.f1": f"{{vdd-{VNN_SPAN}}}", "xwl.xpn.f2": f"{{vdd-{VNN_SPAN}}}",
+        "xwl.xpn.na": "0", "xwl.xpn.nb": "0"}),
+]
 
 # Simulated time of the macro bench: load, first search with its precharge cycle, four more
 STOP_TIME = "400n"
@@ -117,6 +142,14 @@ def path_instance():
     return wrap(ports, "XCORE ")
 
 
+def awake_state():
+    lines = ["* awake state of the word-line supply, held through the operating point"]
+    for label, nodes in AWAKE:
+        lines.append(f"* {label}")
+        lines.append(wrap([f"v({node})={value}" for node, value in nodes.items()], ".ic "))
+    return lines
+
+
 def controller(vvp, extra_inputs=""):
     digital_in = [f"d_{name.lower()}" for name in BRIDGE_IN]
     digital_out = [f"d_{name.lower()}" for name in CORE_OUT + STATUS_OUT]
@@ -190,26 +223,8 @@ def counter(prefix, bits, time):
 
 def macro_deck(words, vvp, wake=False, update=None):
     flags = mtj_flags(update if update else words)
-    if update:
-        lines = ["NVTCAM update testbench", HEADER,
-                 "* The core's search path holds the pattern file's table. The controller (d_cosim) rewrites",
-                 "* one word with a single-word write and invalidates another, then searches the update keys.",
-                 "* The core starts awake with the word-line rails on the supply's reservoirs, charged to their",
-                 "* levels. The host script counts wrong search responses and error responses.", ""]
-    elif wake:
-        lines = ["NVTCAM wake testbench", HEADER,
-                 "* The core's search path holds the pattern file's table and starts from the settled sleep",
-                 "* state, both footers off. The controller (d_cosim) wakes it, waits as it does after every",
-                 "* wake, and searches the pattern file's first keys, the first in the first allowed cycle.",
-                 "* The word-line rails are the supply's reservoirs, charged to their levels; the rails",
-                 "* testbench shows the supply's restart. The host script counts wrong search responses.", ""]
-    else:
-        lines = ["NVTCAM macro testbench", HEADER,
-                 "* The controller (d_cosim) loads the pattern file's table into all eight words of the core's",
-                 "* search path from the opposite state of every MTJ, then searches the pattern file's keys.",
-                 "* The core starts awake with the word-line rails on the supply's reservoirs, charged to their",
-                 "* levels; the rails testbench shows the supply's start-up and regulation. The host script",
-                 "* counts wrong search responses and error responses.", ""]
+    title = "update" if update else "wake" if wake else "macro"
+    lines = [f"NVTCAM {title} testbench", HEADER, ""]
     lines += [".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
@@ -217,7 +232,7 @@ def macro_deck(words, vvp, wake=False, update=None):
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
               ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
               ".param vdd=1.2"]
-    lines += [f".include ../spice/{block}.sp" for block in PATH_BLOCKS]
+    lines += [f".include ../spice/{block}.sp" for block in (PATH_BLOCKS if wake else BLOCKS)]
     states = "update" if update else "wake" if wake else "macro"
     lines += [f".include states/{states}.inc", "", OUTPUT_STAGE]
     lines += ["* supply, clock and reset release",
@@ -231,11 +246,18 @@ def macro_deck(words, vvp, wake=False, update=None):
               "RRST RST_S RST 300", ""]
     lines.append(controller(vvp))
     lines += ["", path_instance(), ""]
-    lines += ["* word-line rails on the supply's reservoirs, READY held, and the supply monitor",
-              "XRES VPP VNN VDD VSS wl_reservoir",
-              "RRDY VDD READY 300",
-              "XM SLEEP SUPPLY_OK VDD VSS supply_monitor",
-              f".ic v(vpp)={VPP_LEVEL} v(vnn)={{vdd-{VNN_SPAN}}}", ""]
+    if wake:
+        lines += ["* word-line rails on the supply's reservoirs, READY held, and the supply monitor",
+                  "XRES VPP VNN VDD VSS wl_reservoir",
+                  "RRDY VDD READY 300",
+                  "XM SLEEP SUPPLY_OK VDD VSS supply_monitor",
+                  f".ic v(vpp)={VPP_LEVEL} v(vnn)={{vdd-{VNN_SPAN}}}", ""]
+    else:
+        lines += ["* word-line supply and supply monitor, wired as in the core",
+                  "XWL SUPPLY_OK READY VPP VNN VDD VSSA VSS wordline_supply",
+                  "XM SLEEP SUPPLY_OK VDD VSS supply_monitor",
+                  f".ic v(vpp)={VPP_LEVEL} v(vnn)={{vdd-{VNN_SPAN}}}", ""]
+        lines += awake_state() + [""]
     lines += ["* output loads beside the controller inputs"]
     lines += [f"XLM{index} MATCH{index} VSS cparasitic c=10f" for index in range(WORDS)]
     lines += ["XLG GOOD VSS cparasitic c=10f", ""]
@@ -246,7 +268,12 @@ def macro_deck(words, vvp, wake=False, update=None):
               "option reltol=1e-3",
               "* KLU ran the whole core with d_cosim about 50 times slower than Sparse",
               "option sparse",
-              f"tran 200p {UPDATE_STOP_TIME if update else WAKE_STOP_TIME if wake else STOP_TIME} 0 1n",
+              "* Sparse's default pivot thresholds took off-diagonal pivots at ss, -40 C and multiplied",
+              "* the fill-in by five. These keep the diagonal, with the same iterations and time points.",
+              "option pivtol=1e-18 pivrel=1e-8",
+              "* With a 1 ns maximum step the macro run at ss, -40 C stopped in a row driver's isolation",
+              "* diode at 352 ns, and with 0.5 ns the wake run at 9 ns. 0.5 ns passed the first, 0.2 ns the second.",
+              f"tran 200p {UPDATE_STOP_TIME if update else WAKE_STOP_TIME if wake else STOP_TIME} 0 0.2n",
               "let half = vecmax(v(vdd)) / 2", ""]
     if update or wake:
         figure, meaning = ("write_errors", "off the updated table") if update else ("flipped_mtjs", "that left the stored table")

@@ -48,11 +48,22 @@ XBD1 SLB SBN3 VDD VDD sg13_lv_pmos w=112u l=0.13u ng=16
 XBD2 SLB SBN3 VSSA VSS sg13_lv_nmos w=104u l=0.13u ng=20
 
 * WBL = CLR D0
-XWA1 WBN CLR VDD VDD sg13_lv_pmos w=1u l=0.13u
-XWA2 WBN D0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XWA3 WBN CLR WA1 VSS sg13_lv_nmos w=1u l=0.13u
+XWA1 WBN1 CLR VDD VDD sg13_lv_pmos w=1u l=0.13u
+XWA2 WBN1 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XWA3 WBN1 CLR WA1 VSS sg13_lv_nmos w=1u l=0.13u
 XWA4 WA1 D0 VSSA VSS sg13_lv_nmos w=1u l=0.13u
-* about 30 mV at one cell's 150 uA clear current, ss
-XWB1 WBL WBN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
+
+* taper toward the WBL stage
+XWC1 WBN2 WBN1 VDD VDD sg13_lv_pmos w=4u l=0.13u
+XWC2 WBN2 WBN1 VSSA VSS sg13_lv_nmos w=2u l=0.13u
+XWC3 WBN WBN2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+XWC4 WBN WBN2 VSSA VSS sg13_lv_nmos w=8u l=0.13u
+
+* WBL stage
+* The load's all-word clear draws eight cells' clear current from one WBL. 96u keeps WBL
+* within about 30 mV of VDD at ss, so MID stays high enough that the cleared MTJ's partner
+* sees less than its 40 uA critical current once the cleared one is low.
+XWB1 WBL WBN VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16
+* sinks one cell's clear current when a word's data clear stores a 1
 XWB2 WBL WBN VSSA VSS sg13_lv_nmos w=4u l=0.13u
 .ends column_driver

@@ -2,13 +2,16 @@
 .subckt core_gate ACT SRCH SET CLR SUPPLY_OK READY RST ACT_G SRCH_G SET_G CLR_G GOOD VDD VSSA VSS
 
 * GOOD = SUPPLY_OK READY
-* Always on and thick oxide, so GOOD stays low in sleep while READY floats up with VSSA
-XGA1 GOOD_B SUPPLY_OK VDD VDD sg13_hv_pmos w=1u l=0.45u
+* Always on, so GOOD stays low in sleep while READY floats up with VSSA. The devices that
+* are off across the full supply in sleep are thick oxide. The two that pull GOOD down are
+* thin oxide, because a thick-oxide device barely conducts at 0.7 V, and in sleep they are
+* on with no drain voltage, so only their gate current flows.
+XGA1 GOOD_B SUPPLY_OK VDD VDD sg13_lv_pmos w=2u l=0.13u
 XGA2 GOOD_B READY VDD VDD sg13_hv_pmos w=1u l=0.45u
 XGA3 GOOD_B SUPPLY_OK GA1 VSS sg13_hv_nmos w=1u l=0.45u
 XGA4 GA1 READY VSS VSS sg13_hv_nmos w=1u l=0.45u
 XGB1 GOOD GOOD_B VDD VDD sg13_hv_pmos w=2u l=0.45u
-XGB2 GOOD GOOD_B VSS VSS sg13_hv_nmos w=1u l=0.45u
+XGB2 GOOD GOOD_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * enable = GOOD and not RST
 XEN1 EN1 GOOD_B VDD VDD sg13_lv_pmos w=4u l=0.13u

@@ -1,6 +1,4 @@
 NVTCAM column driver testbench
-* One driver on a column of eight cell paths (T1, two MTJs, T2) and the write access of the
-* first one. Search key 1, search key 0, a set and a clear of 0 on the first path.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

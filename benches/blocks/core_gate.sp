@@ -1,6 +1,4 @@
 NVTCAM core input gate testbench
-* The gate passing a search and two write pulses, then SUPPLY_OK falling and RST rising with every
-* input high. SRCH_G drives the timing block, the other outputs eight row-driver inputs.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

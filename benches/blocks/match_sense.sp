@@ -1,7 +1,4 @@
 NVTCAM match-line sense testbench
-* One match line with the pull-downs of its 17 cells and its wire, sensed into the output
-* isolation of the sleep switch. A one-bit miss, a precharge, then a match held for a whole
-* search cycle.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

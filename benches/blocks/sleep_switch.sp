@@ -1,7 +1,4 @@
 NVTCAM sleep switch testbench
-* The footer under a core-sized virtual ground: standby from a settled sleep, the wake ramp
-* and its in-rush current, the drop at the full search current, then sleep again. MISS0 toggles
-* while awake, and half the MISS inputs sit high in sleep.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

@@ -1,6 +1,4 @@
 NVTCAM supply monitor testbench
-* Trip points from slow supply sweeps both ways, then a power-up at 1 V/us, a sleep and wake,
-* and a supply collapse at 1 V/us. GOOD drives the core gate's input.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -10,8 +8,9 @@ NVTCAM supply monitor testbench
 .include ../../spice/supply_monitor.sp
 .include ../../spice/core_gate.sp
 
-* supply: up at 1 V/us, hold, down at 1 V/us from 2.6 us
-VDD VDD 0 dc {vdd} pwl(0 0 {vdd*1u} {vdd} 2.6u {vdd} {2.6u+(vdd-0.6)*1u} 0.6)
+* supply: up at 1 V/us, hold, down at 1 V/us from 2.6 us, up again from 3.35 us, step at 4.6 us
+VDD VDD 0 dc {vdd} pwl(0 0 {vdd*1u} {vdd} 2.6u {vdd} {2.6u+(vdd-0.6)*1u} 0.6 3.35u 0.6
++ {3.35u+(vdd-0.6)*1u} {vdd} 4.6u {vdd} 4.603u 0.7)
 VSS VSS 0 0
 
 * SLEEP through 300 Ohm with 50 ps edges, asserted from 2.0 to 2.3 us
@@ -19,18 +18,19 @@ VSLEEP SLEEP_S 0 pwl(0 0 2u 0 2.00005u {vdd} 2.3u {vdd} 2.30005u 0)
 RSLEEP SLEEP_S SLEEP 300
 
 * device under test
-XM SLEEP GOOD VDDM VSS supply_monitor
+XM SLEEP SUPPLY_OK VDDM VSS supply_monitor
 VIMON VDD VDDM 0
 
-* next stage: the core gate, and the wire to the controller
-XG VSS VSS VSS VSS GOOD VSS ACT_G SRCH_G SET_G CLR_G VDD VSS VSS core_gate
+* next stage: the core gate with its input wire, and the wire to the controller
+XWOK SUPPLY_OK VSS cparasitic c=10f
+XG VSS VSS VSS VSS SUPPLY_OK VDD VSS ACT_G SRCH_G SET_G CLR_G GOOD VDD VSS VSS core_gate
 XWGOOD GOOD VSS cparasitic c=10f
 
 .control
 set num_threads=1
 
 * absent until measured, since a failed meas keeps the old value
-foreach name tfall trise imax tup tdown vdown glitch iawake isleep twake qsl
+foreach name tfall trise imax tup tdown vdown glitch iawake isleep twake qsl tstep
   let $name = -1e9
 end
 
@@ -45,7 +45,7 @@ let good_ratio = v(good) / v(vdd)
 meas dc trise find v(vdd) when good_ratio=0.5 cross=1
 
 * power-up, sleep and collapse
-tran 0.1n 3.35u 0 0.2n
+tran 0.1n 4.7u 0 0.2n
 let vsup = vecmax(v(vdd))
 let good_low = v(good) - v(vdd) / 2
 meas tran glitch max v(good) from=0 to=0.85u
@@ -56,6 +56,7 @@ meas tran twake when good_low=0 rise=1 td=2.3u
 meas tran tdown when good_low=0 fall=1 td=2.6u
 meas tran vdown find v(vdd) at=tdown
 meas tran qsl integ i(vsleep) from=1.99995u to=2.0005u
+meas tran tstep when good_low=0 fall=1 td=4.6u
 
 if tfall > -1e8
   let trip_fall_v = tfall
@@ -101,6 +102,10 @@ if tfall > -1e8
     let good_delay_ns = (tdown - tcross) * 1e9
     print good_delay_ns
   end
+end
+if tstep > -1e8
+  let step_delay_ns = (tstep - 4.6u) * 1e9
+  print step_delay_ns
 end
 let cin_sleep_ff = -qsl / vsup * 1e15
 print cin_sleep_ff

@@ -1,6 +1,4 @@
 NVTCAM window timing testbench
-* The timing block driving its real loads: 17 column drivers on EVAL, 8 match-line senses on
-* PRE_B, and the row-driver inputs on FBE_IN.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt

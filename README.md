@@ -8,9 +8,10 @@ with body-bias feedback ("A High-Speed Robust NVM-TCAM Design Using Body Bias Fe
 3.3), carried to the 1.2 V sg13_lv devices. The macro runs from one supply of 1.08 to 1.32 V over
 -40 to 105 C.
 
-This is the third cut. Every block exists as transistors, the word lines are driven from
+This is the fourth cut. Every block exists as transistors, the word lines are driven from
 regulated rails, the controller loads a whole table in twelve pulses, and the whole core runs
-with its controller in testbenches under 400 ns, but several rows are not met yet. The list of
+with its controller and its word-line supply in testbenches under 400 ns. At the typical corner
+the table load and its searches come out right. Several rows are not met yet, and the list of
 what is open is `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -34,13 +35,13 @@ what is open is `signoff/pending`, which CI prints.
 | cell | spice/cell.sp | select pair T1 (PMOS, own n-well, 16 um) and T2 (NMOS, 8 um, isolated p-well tied to its source), write gate to MID, INV1 with a current-source pull-up from VBP, INV2, match-line pull-down, NAND3 feedback on T1's well |
 | trip_bias | spice/trip_bias.sp | replica of INV1 biased at 0.535 VDD, which sets every INV1's trip point |
 | match_sense | spice/match_sense.sp | match-line precharge and sense inverter |
-| column_driver | spice/column_driver.sp | SL = (EVAL + SET) D1, SLB = EVAL D0 + CLR (D1 + D0), WBL = CLR D0 |
-| row_driver | spice/row_driver.sp | WLN between VPP and ground, WLP_B between VDD and VNN, through level shifters, sequenced so that no line floats; write gate and feedback enable |
+| column_driver | spice/column_driver.sp | SL = (EVAL + SET) D1, SLB = EVAL D0 + CLR (D1 + D0), WBL = CLR D0; SL, SLB and WBL each drive the current of eight cells |
+| row_driver | spice/row_driver.sp | WLN between VPP and ground, WLP_B between VDD and VNN, through level shifters, sequenced so that no line floats; each line takes the first part of its swing from VDD or ground and the rest from its rail; write gate and feedback enable |
 | wordline_supply | spice/wordline_supply.sp and spice/wl_*.sp | bandgap reference, VPP and VNN charge pumps with their comparators and 200 pF reservoirs, VNN regulated from both sides, READY latched until EN falls |
 | core_gate | spice/core_gate.sp | GOOD = SUPPLY_OK and READY; blocks ACT, SRCH, SET and CLR while GOOD is low or RST is high |
 | timing | spice/timing.sp | precharge release, evaluation window (six gates and an RC stage), feedback enable after INV1 has decided |
 | sleep_switch | spice/sleep_switch.sp | thick-oxide footer, its slew-limited gate driver, always-on output isolation |
-| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.85 and 1.0 V |
+| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.85 and 1.0 V; GOOD follows within 8 ns on a 1 V/us ramp |
 | word, array, core | spice/word.sp, array.sp, core.sp | hierarchy netlists kept by hand; core.sp holds the search path (core_path) and the core with its supply |
 | MTJ | va/mtj.va, spice/mtj_bench.sp | Verilog-A bench model: 2 kOhm and 4 kOhm, 70 uA and 40 uA critical currents, 3 ns switching time |
 | controller | rtl/ | search, write (clear valid, set data, clear data, set valid), invalidate, init, table load in twelve pulses, sleep, wake with its wait, abort on GOOD loss; an always-on part of 8 flip-flops answers commands in sleep and drives both footers |
@@ -78,16 +79,15 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 | single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 | update, tt |
 | MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, every corner |
 
-The word-line rails in the cell, word, energy, macro, wake and update testbenches are the
-supply's own reservoirs, charged to their levels, because the supply's operating point in the
-awake state does not converge (Design notes, section Awake operating point). The rails
-testbench shows the supply's start-up and regulation. Without the pumps the twelve pulses of a
-table load draw VPP down by about 360 mV (macro testbench at tt, sign-off run), which is why
-the macro testbench misses.
+The macro, update and energy testbenches run the word-line supply with its pumps. They hold 29
+of its nodes and the monitor's output at their awake values through the operating point, which
+does not converge otherwise (Design notes, section Awake operating point). The cell, word, wake,
+powercycle and powercut testbenches take the rails from the supply's reservoirs, charged to their
+levels. The rails testbench shows the supply's start-up and regulation.
 
-The whole-core testbenches run with reltol 1e-3, xtrtol 7 and Sparse, which the design notes
-compare with a tight run over a write (Design notes, section Whole-core runs too slow for
-sign-off).
+The whole-core testbenches run with reltol 1e-3, xtrtol 7, Sparse with pivtol 1e-18 and pivrel
+1e-8, and at most 0.2 ns steps (Design notes, sections Whole-core runs too slow for sign-off,
+Sparse pivots at ss, -40 C and Isolation diode stops the whole-core runs).
 
 The controller's own testbench (Icarus) passes with 0 failures and 0 unknown outputs after reset
 (`make rtl-test`). It keeps two listed misses, a GOOD loss in the second pulse of a table load,
@@ -95,6 +95,28 @@ which leaves every word valid with its old data (Design notes, section Table loa
 first pulse). The MTJ model flips after 3.08 ns at a constant current above either critical
 current, holds at 60 uA, and holds through twenty 1.5 ns pulses of 150 uA at 50 MHz
 (`benches/mtj.sp`, run by `make unit`).
+
+## Testbenches
+
+Every testbench is a plain ngspice deck in `benches/`, run by sign-off at the corners its rows
+ask for. The whole-core decks are generated from the pattern files in `tests/cases/` by
+`scripts/gen_macro.py` and `scripts/gen_powercycle.py`, and run the controller's image through
+d_cosim.
+
+| testbench | what it runs |
+|---|---|
+| cell | one column of eight cells with their MTJs and match-line sense, its column driver, a row driver on the rails, the timing block, the trip bias and a footer slice, searched in both polarities |
+| word | the core's search path, awake, three searches with one-bit misses at both end columns in both polarities |
+| row_driver | one row driver with a row's gate load: off, a set, a clear, searches with key 0 and key 1, sleep |
+| rails | the word-line supply with its eight row drivers and their select pairs: start-up, search trains, ACT edges, an all-word write pulse, a supply step from 1.08 to 1.32 V |
+| energy | the search path with every key bit 1 over data without don't-cares |
+| standby | the whole core asleep, from its sleep operating point |
+| macro | the search path, the word-line supply and the controller: a table load from the opposite state of every MTJ, then five keys |
+| update | the same: a single-word write, an invalidate and three keys |
+| wake | the search path from the settled sleep state, woken by the controller, rails on the supply's reservoirs |
+| powercycle | a supply ramp at 1 V/us from 1.04 V to 0.7 V through the monitor's trip during a search train with every key bit 1 |
+| powercut | a supply cut in one pulse of a single-word write, then a search; one run per pulse |
+| mtj | the MTJ model alone (`make unit`) |
 
 ## Controller commands
 
@@ -130,7 +152,7 @@ of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run end
 |---|---|
 | `make` | compiles the MTJ model with OpenVAF and the controller image for d_cosim |
 | `make test` | what CI runs: the build, the generator and controller tests, then sign-off |
-| `make demo` | the macro testbench at tt, about 17 minutes on one core (1,029 s of CPU in a run by hand); it prints each command the host completes, with the simulated time, and ends with the figures |
+| `make demo` | the macro testbench at tt, about 20 to 25 minutes on one core; it prints each command the host completes, with the simulated time, and ends with the figures |
 | `make generate` | rewrites the generated testbench decks (macro, wake, update, powercycle) and their start states |
 | `signoff sim signoff/nvtcam.toml BENCH --corner tt --samples 0` | one testbench at one corner |
 
