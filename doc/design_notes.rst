@@ -142,19 +142,25 @@ Clamp one threshold above VDD
    with the supply. At ss, 1.32 V and -40 C the cell bench measured 1.87 V of gate-source voltage
    on T2, over the 1.65 V limit.
 
-Rails drained by every row edge
-   Each row that turned on took its whole swing from the rails, about 1.5 pC from each, so an
-   ACT edge or an all-word pulse took 12 pC from each 200 pF reservoir. The first driver on the
-   rails had stepped the lines to VDD and ground with a timed pulse, which was lost in the thick
-   level shifter at ss and was removed. The step is back, sensed rather than timed. XNS (32 um
-   PMOS from VDD, n-well on VPP) raises WLN once XND's gate is low, and XPS (32 um isolated NMOS
-   to VSSA) lowers WLP_B once XPU is off. An inverter on each line ends its step and only then
-   lets the rail's switch on, so break-before-make holds by construction. In the row-driver
+Step to VDD and ground lost on ACT edges
+   The first driver on the rails stepped WLN to VDD and WLP_B to ground before switching to
+   the rails, with 127 devices. The step pulse was lost in the thick level shifter at ss, and
+   most of the VPP charge on each ACT edge was the 144 um pull-up's own channel charge anyway.
+   The step was removed, which left 68 devices.
+
+Sensed step breaks the operating points
+   Each row edge takes about 1.5 pC from each rail, 12 pC for an ACT edge or an all-word pulse.
+   A step sensed rather than timed was tried: a 32 um PMOS from VDD raised WLN once XND's gate
+   was low, a 32 um isolated NMOS to VSSA lowered WLP_B once XPU was off, and an inverter on
+   each line ended its step before the rail's switch could turn on. In the row-driver
    testbench the charge of an ACT edge fell from 1,519 to 870 fC on VPP and from 1,360 to
-   626 fC on VNN at tt, the select time at ss grew from 2.81 to 3.05 ns, and the worst device
-   stayed at 1.643 V or below. The rails testbench by hand read 57.9 mV of ripple at tt, -40 C
-   (71.9 mV before) and 100.4 mV at ff, -40 C (110.1 mV), where the supply's own dead band and
-   overshoot now set the figure.
+   626 fC on VNN at tt, and the rails testbench by hand read 57.9 mV of ripple at tt, -40 C
+   (71.9 mV before) and 100.4 mV at ff, -40 C (110.1 mV). The clean-clone sign-off run of
+   commit 523d3d3 with that driver then lost its operating point in 86 of the 300 cell runs,
+   5 of the 10 word runs and 3 gate-stress runs, and the standby testbench needed a node set.
+   The cell run at tt, -40 C, sample 2 and the word run at tt, -40 C of that sign-off run
+   converge with the driver before the step and fail with it (by hand). The step was taken out
+   again, and the row driver is the one of the landing before.
 
 Shifter nodes coupled past their rails
    The gate edges of the input devices coupled the level shifters' nodes up to 0.33 V past
@@ -457,10 +463,12 @@ Table load drains the rails' reservoirs
    the 4.7 pC of the eight lines alone. The bench runs the rails on the reservoirs because the
    supply's awake operating point does not converge, so the pumps' recovery is not in it; the
    rails testbench shows dips of 61 to 110 mV on a single all-word pulse with the pumps running.
-   With the real supply in the testbench and the rows stepped to VDD and ground first, the same
-   run at tt (sign-off's deck by hand, ``signoff sim``) answered every key right, wrote every
-   MTJ and flipped none. VPP fell to 1.45 V at 87 ns during the all-word pulses and the pump
-   brought it back before the searches. That dip is still far over the 30 mV that the plan
+   With the real supply in the testbench the same run answered every key right, wrote every
+   MTJ and flipped none at tt, ss and ff in the sign-off run of commit 523d3d3, which had the
+   stepped row driver. VPP fell to 1.45 V at 87 ns at tt during the all-word pulses and the
+   pump brought it back before the searches. With the driver before the step, a run by hand
+   at tt on the supply (before the column driver and GOOD changes) read the same: 0 search
+   errors, 0 write errors, 0 flipped MTJs, VPP down to 1.40 V. That dip is still far over the 30 mV that the plan
    allows the rails.
 
 All-word clear took both MTJs of the valid cell at 1.08 V
@@ -474,6 +482,16 @@ All-word clear took both MTJs of the valid cell at 1.08 V
    The final pulse set the valid cells of words 0 to 6 again and hid the fault there. The WBL
    driver is now 96 um with a two-stage taper, and the rerun at ss, -40 C (stand-in rails)
    wrote every MTJ and left word 7 empty.
+
+Data clears take the partner MTJ at sf
+   With the supply in, the macro testbench at sf (1.08 V) left 80 MTJs low that the load had
+   to keep high, every one the partner of an MTJ cleared in its word's data pulse. In word 0,
+   column 0 (by hand, sf, 1.08 V) the clear of b2 drew 146 uA through T2, and 208 uA once b2
+   was low. The write gate's 1 um NMOS, slow at sf, then held MID only at 0.37 V against WBL at
+   0.05 V, so b1 carried 48 uA toward SL against its 40 uA critical current and went low 3 ns
+   later. On the reservoirs alone VPP had sagged to 1.2 to 1.35 V by then and T2 drew less,
+   which hid the fault in the landing before. The write gate, or the clear current through T2,
+   must be sized for VPP at its level. Not mended yet.
 
 Searches write every cell before the monitor trips at ss
    The powercycle testbench at ss, -40 C ends its ramp with 101 MTJs flipped, every one in the

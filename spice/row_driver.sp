@@ -31,7 +31,7 @@ XN4 WLN_DOWN XNF_ON NP1 VPP sg13_hv_pmos w=2u l=0.4u
 XN5 WLN_DOWN ON VSSA VSS sg13_hv_nmos w=10u l=0.45u
 XN6 WLN_DOWN XNF_ON VSSA VSS sg13_hv_nmos w=1u l=0.45u
 
-* WLN pull-up gate, XNF on once XND is off and the step has ended, off once XPU is on
+* WLN pull-up gate, XNF on once XND is off, off once XPU is on
 * WLN rises before WLP_B falls and falls after WLP_B has risen, so each line swings only while
 * the other is driven. A line left floating in its break-before-make gap follows the other
 * line's edge through the cells, down to -0.2 V. XN9 sits on top, so the falling pull-down
@@ -44,27 +44,7 @@ XN11 NN1 ON_B VSSA VSS sg13_hv_nmos w=4u l=0.45u
 XN12 UP_EN WLN_DOWN VSSA VSS sg13_hv_nmos w=4u l=0.45u
 * thin, because hv devices would need ten times the width for this load
 XN13 WLN_UP_B UP_EN VPP VPP sg13_lv_pmos w=6u l=0.13u
-XN14 NS1 UP_EN VSSA VSS sg13_lv_nmos w=12u l=0.13u
-XN15 WLN_UP_B WLN_HIGH NS1 VSS sg13_lv_nmos w=16u l=0.13u
-XN16 WLN_UP_B WLN_HIGH VPP VPP sg13_lv_pmos w=6u l=0.13u
-* NS1 floats between two off devices while the row is off, and at ss it drifted to -0.13 V,
-* which put 1.68 V across XN15. XN17 holds it at ground.
-XN17 NS1 WLN_LOW VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* step WLN to VDD before XNF
-* XNS turns on once XND is off and off again once the line reads high, and XNF waits for the
-* same reading, so the step needs no timed pulse. XNS's n-well is VPP, because the line ends there.
-XT1 WLN_LOW WLN VPP VPP sg13_lv_pmos w=1u l=0.13u
-XT2 WLN_LOW WLN VSSA VSS sg13_lv_nmos w=2u l=0.13u
-XT3 WLN_HIGH WLN_LOW VPP VPP sg13_lv_pmos w=4u l=0.13u
-XT4 WLN_HIGH WLN_LOW VSSA VSS sg13_lv_nmos w=2u l=0.13u
-XT5 WLN_DOWN_B WLN_DOWN VPP VPP sg13_hv_pmos w=4u l=0.4u
-XT6 WLN_DOWN_B WLN_DOWN VSSA VSS sg13_hv_nmos w=2u l=0.45u
-XT7 STEP_OFF WLN_DOWN_B VPP VPP sg13_lv_pmos w=4u l=0.13u
-XT8 STEP_OFF WLN_LOW VPP VPP sg13_lv_pmos w=4u l=0.13u
-XT9 STEP_OFF WLN_DOWN_B TN1 VSS sg13_lv_nmos w=4u l=0.13u
-XT10 TN1 WLN_LOW VSSA VSS sg13_lv_nmos w=4u l=0.13u
-XNS WLN STEP_OFF VDD VPP sg13_lv_pmos w=32u l=0.13u ng=4
+XN14 WLN_UP_B UP_EN VSSA VSS sg13_lv_nmos w=12u l=0.13u
 
 * WLN output stage
 * 144u holds WLN within about 50 mV of VPP while 16 T2 channels couple in their SLB edges
@@ -90,10 +70,10 @@ XV7 VN1 XNF_ON_V VSSA VSS sg13_lv_nmos w=2u l=0.13u
 XV8 UP_OFF_B WLP_DOWN VSSA VSS sg13_hv_nmos w=2u l=0.45u
 XV9 WLP_UP_B UP_OFF_B VDD VDD sg13_lv_pmos w=8u l=0.13u
 XV10 WLP_UP_B UP_OFF_B VSSA VSS sg13_lv_nmos w=4u l=0.13u
-XV11 PU_ON WLP_UP_B VDD VDD sg13_lv_pmos w=2u l=0.13u
-XV12 PU_ON WLP_UP_B VSSA VSS sg13_lv_nmos w=1u l=0.13u
+XV11 PU_ON WLP_UP_B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XV12 PU_ON WLP_UP_B VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* WLP_B pull-down gate, XPF on once XPU is off and the step has ended
+* WLP_B pull-down gate, XPF on once XPU is off
 * Every NMOS on VNN is isolated, its p-well on VNN. The shifter sets once ON is high and XPU
 * is off and resets once either falls.
 XD1 DP1 ON_B VDD VDD sg13_lv_pmos w=4u l=0.13u
@@ -104,11 +84,8 @@ XD5 DN DN_B VNN VNN sg13_lv_nmos w=0.5u l=0.5u
 XD6 DN_B DN VNN VNN sg13_lv_nmos w=0.5u l=0.5u
 XD7 DN DN_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XD8 DN_B DN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XD9 DP2 DN_B VDD VDD sg13_lv_pmos w=8u l=0.13u
+XD9 WLP_DOWN DN_B VDD VDD sg13_lv_pmos w=8u l=0.13u
 XD10 WLP_DOWN DN_B VNN VNN sg13_lv_nmos w=2u l=0.13u
-XD11 WLP_DOWN WLP_HIGH DP2 VDD sg13_lv_pmos w=16u l=0.13u
-XD12 WLP_DOWN WLP_HIGH VNN VNN sg13_lv_nmos w=4u l=0.13u
-XD13 DP2 WLP_LOW VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * WLP_B output stage
 * 96u holds WLP_B within about 50 mV of VNN while 17 T1 channels couple in their SL edges
@@ -117,20 +94,6 @@ XPF WLP_B WLP_DOWN VNN VNN sg13_lv_nmos w=96u l=0.13u ng=12
 XPU WLP_B WLP_UP_B VDD VDD sg13_hv_pmos w=64u l=0.4u ng=8
 
 XCP WLP_B VSS cap_cmim w=16u l=16u
-
-* step WLP_B to ground before XPF
-* The step starts from PU_ON, not from the DN shifter, which is 0.5 ns slower at ss. XW7's
-* gate swings only down to ground, so it leaks a little against XW5 and XW6 during the step and
-* is kept narrow.
-XW1 WLP_LOW WLP_B VDD VDD sg13_lv_pmos w=4u l=0.13u
-XW2 WLP_LOW WLP_B VNN VNN sg13_lv_nmos w=2u l=0.13u
-XW3 WLP_HIGH WLP_LOW VDD VDD sg13_lv_pmos w=4u l=0.13u
-XW4 WLP_HIGH WLP_LOW VNN VNN sg13_lv_nmos w=2u l=0.13u
-XW5 WP1 WLP_LOW VDD VDD sg13_lv_pmos w=6u l=0.13u
-XW6 STEP_ON PU_ON WP1 VDD sg13_lv_pmos w=4u l=0.13u
-XW7 STEP_ON PU_ON VNN VNN sg13_lv_nmos w=0.5u l=0.13u
-XW8 STEP_ON WLP_LOW VNN VNN sg13_lv_nmos w=1u l=0.13u
-XPS WLP_B STEP_ON VSSA VNN sg13_lv_nmos w=32u l=0.13u ng=4
 
 * isolation of the VNN p-well
 XISO VNN VDD VSS isolbox w=16u l=16u

@@ -137,16 +137,6 @@ set devices = ( $devices wwl wwl_b vdd_row  wwl wwl_b vssa  xr.fbe_b act vdd_row
 set devices = ( $devices xr.fbe_b fbe_in vdd_row  xr.fbe_b act xr.en1  xr.en1 fbe_in vssa )
 set devices = ( $devices fbe xr.fbe_b vdd_row  fbe xr.fbe_b vssa  xc0.b2t wln xc0.slb )
 set devices = ( $devices xc0.b1t wlp_b xc0.sl  xc16.b2t wln xc16.slb  xc16.b1t wlp_b xc16.sl )
-set devices = ( $devices wln xr.step_off vdd_row  xr.wln_low wln vpp_row )
-set devices = ( $devices xr.wln_low wln vssa  xr.step_off xr.wln_down_b vpp_row  xr.step_off xr.wln_low vpp_row )
-set devices = ( $devices xr.step_off xr.wln_down_b xr.tn1  xr.tn1 xr.wln_low vssa )
-set devices = ( $devices xr.dp2 xr.dn_b vdd_row  xr.wlp_low wlp_b vdd_row  xr.wlp_low wlp_b vnn_row )
-set devices = ( $devices xr.wp1 xr.wlp_low vdd_row  xr.step_on xr.pu_on xr.wp1  xr.step_on xr.pu_on vnn_row )
-set devices = ( $devices xr.step_on xr.wlp_low vnn_row  wlp_b xr.step_on vssa  xr.ns1 xr.up_en vssa )
-set devices = ( $devices xr.wln_up_b xr.wln_high xr.ns1  xr.wln_up_b xr.wln_high vpp_row  xr.wln_high xr.wln_low vpp_row )
-set devices = ( $devices xr.wln_high xr.wln_low vssa  xr.wlp_down xr.wlp_high xr.dp2  xr.wlp_down xr.wlp_high vnn_row )
-set devices = ( $devices xr.wlp_high xr.wlp_low vdd_row  xr.wlp_high xr.wlp_low vnn_row  xr.ns1 xr.wln_low vssa )
-set devices = ( $devices xr.dp2 xr.wlp_low vdd_row )
 
 * KLU finds no operating point for this deck, Sparse does
 * The run goes on to 2 us because the sleep current still falls after sleep entry. Nodes
@@ -346,8 +336,8 @@ end
 * Off widths in um of the off state (XNF and XPF off), by device and drain bias, times the off
 * current per um measured with the kit's ff models at 105 C, gate on source, at that drain bias
 * (1.32 V or 1.58 V). The widths must follow any resize of the driver.
-let lv_nmos_na = 8.5 * 3.74 + 120 * 4.25 + 0.5 * 27.8
-let lv_pmos_na = 22 * 8.16 + 172.5 * 9.88
+let lv_nmos_na = 8.5 * 3.74 + 108 * 4.25 + 0.5 * 27.8
+let lv_pmos_na = 22 * 8.16 + 152.5 * 9.88
 let hv_na = 2 * 0.033 + 13.5 * 0.036 + 4 * 0.060 + 5.5 * 0.063
 let bound_na = lv_nmos_na + lv_pmos_na + hv_na
 print bound_na

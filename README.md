@@ -71,13 +71,13 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 | EN to READY | at most 1000 ns | 182 ns (ff, -40 C) to 878 ns (ss, 105 C) | rails, every corner |
 | rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 110.1 mV, set by the write pulse and the ACT edges; search trains 9 to 26 mV | rails, every corner |
 | largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.716 V | rails, every corner |
-| search energy, every key bit 1 | at most 400 fJ per bit | 472.5 fJ (60.5 pJ per search over 128 bits) | energy, tt |
-| power at 10 million searches per second | at most 1 mW | 0.68 mW (search path; the supply's idle current, 37 to 46 uA at tt in the rails testbench, is not in it) | energy, tt |
-| standby current, array gated off | at most 200 nA | 214.9 nA (footer 61 nA, footer gate driver 0.1 nA, the rest 154 nA) | standby, ff, 1.32 V, 105 C |
-| table load and searches: search errors, write errors, flipped MTJs | 0 | 1, 0, 0 at tt and ff; 5, 1, 0 at sf and fs; ss did not finish in 20 minutes. The load drains the rails' reservoirs (VPP falls from 1.55 V to between 1.14 and 1.20 V), so the key-0 misses read as matches, and at 1.08 V word 7, loaded empty, reads valid | macro, every corner |
-| wrong responses after a wake from the settled sleep state | 0 | 0 at tt, ff, sf and fs; ss did not finish in 15 minutes | wake, every corner |
+| search energy, every key bit 1 | at most 400 fJ per bit | 472.0 fJ for the search path, 483.8 fJ with the word-line supply and the monitor (sign-off run of commit 523d3d3) | energy, tt |
+| power at 10 million searches per second | at most 1 mW | 0.754 mW with the word-line supply's idle current and regulation (sign-off run of commit 523d3d3) | energy, tt |
+| standby current, array gated off | at most 200 nA | 216.0 nA: search path 102.1, word-line supply 95.3, row drivers 17.4, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA (sign-off run of commit 523d3d3, stepped row driver) | standby, ff, 1.32 V, 105 C |
+| table load and searches: search errors, write errors, flipped MTJs | 0 | 0, 0, 0 at tt, ss and ff; 5, 80, 0 at sf, where the data clears take the partner MTJ; fs stops at 51 ns in a row driver's isolation diode (sign-off run of commit 523d3d3, stepped row driver) | macro, every corner |
+| wrong responses after a wake from the settled sleep state | 0 | 0 at every corner (sign-off run of commit 523d3d3) | wake, every corner |
 | single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 | update, tt |
-| MTJs flipped by supply loss | 0 | not measured: the run does not finish | powercycle, every corner |
+| MTJs flipped by supply loss | 0 | 0 at tt, ff, sf and fs, 101 at ss, -40 C, where the search-line pulse outlasts the MTJs' switching time below 0.92 V (sign-off run of commit 523d3d3); the write cut in each pulse at tt: 0 flipped, 0 bad words, 0 wrong searches, every cut seen | powercycle every corner, powercut tt |
 
 The macro, update and energy testbenches run the word-line supply with its pumps. They hold 29
 of its nodes and the monitor's output at their awake values through the operating point, which
@@ -159,11 +159,15 @@ of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run end
 Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian.
 
-`.ci/run` on a clean clone of commit 6654665 took 48 minutes on 8 cores (2,893 s, of which
-`make test` 2,890 s) and ended SIGNOFF OPEN. A second run on commit 7919dcc, which changed only
-documents and the pending list's reasons, took 2,878 s and ended the same way. That is over the 30 minutes aimed at. The design notes
-(section Sign-off run over 30 minutes) give where the time goes. The powercycle testbench
-stops at its 2-minute limit.
+`.ci/run` on a clean clone of commit 523d3d3 took 49 minutes on 8 cores (01:19 to 02:08)
+and ended SIGNOFF FAIL. The row driver of that commit, which stepped the word lines to VDD and
+ground before the rails, lost the operating point in 86 of the 300 cell runs, 5 of the 10 word
+runs and 3 gate-stress runs, and the rails run at sf, -40 C stopped in the VNN pump's isolation
+diode. The row driver is back to the one of commit 7025f7e, which converges in the failing cell
+and word runs by hand. `.ci/run` has not been run on the present commit, so the rows of the
+results table that the cell, word and rails testbenches give are still those of the sign-off
+run of commit 7025f7e. The design notes (section Sign-off run over 30 minutes) give where the
+time goes.
 
 ## Documents
 
