@@ -221,17 +221,21 @@ def counter(prefix, bits, time):
     return lines + [f"let {prefix} = {terms}"]
 
 
+def library():
+    return [".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
+            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
+            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ",
+            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
+            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
+            ".param vdd=1.2"]
+
+
 def macro_deck(words, vvp, wake=False, update=None):
     flags = mtj_flags(update if update else words)
     title = "update" if update else "wake" if wake else "macro"
     lines = [f"NVTCAM {title} testbench", HEADER, ""]
-    lines += [".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
-              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
-              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ",
-              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
-              ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
-              ".param vdd=1.2"]
+    lines += library()
     lines += [f".include ../spice/{block}.sp" for block in (PATH_BLOCKS if wake else BLOCKS)]
     states = "update" if update else "wake" if wake else "macro"
     lines += [f".include states/{states}.inc", "", OUTPUT_STAGE]

@@ -95,16 +95,6 @@ def state_node(index, column, mtj):
     return f"v(n.xcore.xa.nb{mtj}_{index}_{column}#s)"
 
 
-def library():
-    return [".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt",
-            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
-            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ",
-            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
-            ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
-            ".param vdd=1.2"]
-
-
 def rails(start):
     """Word-line rails on the supply's reservoirs, READY held, and the supply monitor.
 
@@ -331,7 +321,7 @@ def cut_control(words, index, new, node=state_node, stop="$&cut_stop"):
 
 def deck(title, words, supply, start, vvp, control):
     lines = [title, HEADER, ""]
-    lines += library()
+    lines += gen_macro.library()
     lines += [f".include ../spice/{block}.sp" for block in gen_macro.PATH_BLOCKS]
     lines += [".include states/powercycle.inc", "", gen_macro.OUTPUT_STAGE]
     lines += supply + clock_and_reset()
