@@ -127,6 +127,10 @@ XLG GOOD VSS cparasitic c=10f
 * start the reservoirs at their levels
 .ic v(vpp)={vpp_level} v(vnn)={vdd-vnn_span}
 
+* start the operating point near the awake state
+* Without it the operating point failed at ss, 105 C and fs, -40 C in one sign-off run.
+.nodeset v(vssa)=0.02 v(good)={vdd}
+
 .control
 set num_threads=1
 save v(vdd) v(xcore.sl0) v(xcore.slb0) v(xcore.sl15) v(xcore.slb15) v(xcore.miss0) v(xcore.miss1)

@@ -490,20 +490,39 @@ Data clears take the partner MTJ at sf
    was low. The write gate's 1 um NMOS, slow at sf, then held MID only at 0.37 V against WBL at
    0.05 V, so b1 carried 48 uA toward SL against its 40 uA critical current and went low 3 ns
    later. On the reservoirs alone VPP had sagged to 1.2 to 1.35 V by then and T2 drew less,
-   which hid the fault in the landing before. The write gate, or the clear current through T2,
-   must be sized for VPP at its level. Not mended yet.
+   which hid the fault in the landing before.
 
-Searches write every cell before the monitor trips at ss
-   The powercycle testbench at ss, -40 C ends its ramp with 101 MTJs flipped, every one in the
+   A 3 um write-gate NMOS brought the count to 8 (macro testbench by hand, sf), and the rest
+   were the mirror case. In word 5, column 0 the clear of b1 held MID at 0.77 V against WBL at
+   1.08 V while b1 drew 250 uA, and b2, with SLB at 1.08 V, carried 45 uA in its clear
+   direction. The column driver held the partner's far line at the level that the write gate
+   was meant to keep MID at, so any drop across the gate went into the partner. It now drives
+   that line the other way: a clear of b2 raises SL, and a clear of b1 keeps SLB low, so the
+   partner carries current in its set direction, which cannot move a stored 1. The controller
+   never clears both MTJs of a cell in one pulse, and the all-word clear of the valid cells
+   keeps b2 in the same way. The write gate is back at 1 um. The rerun at sf (by hand) wrote
+   every MTJ, answered every key and flipped none.
+
+Searches wrote every cell before the monitor tripped at ss
+   The powercycle testbench at ss, -40 C ended its ramp with 101 MTJs flipped, every one in the
    search that started at 166 ns with VDD at 0.913 V, before the monitor tripped at 0.89 V. The
    key with every bit 1 drives about 130 uA through both MTJs of every cell, against the 70 uA
    critical current, because the word lines stay on their rails while VDD falls. The search-line
    pulse grows as VDD falls, from 1.96 ns at 1.035 V to 2.84 ns at 0.935 V and 3.11 ns at
-   0.915 V, and there it outlasts the MTJs' 3 ns switching time. The MTJ model's 3 ns was
-   chosen as twice the longest window at the supply's low end, which does not hold below about
-   0.92 V at ss. At tt, ff, sf and fs the ramp flips nothing. The fix must bound the window
-   below the monitor's trip (a window less steep in VDD, or the search current cut with the
-   supply) or raise the trip at the slow corner, and is open.
+   0.915 V, and there it outlasts the MTJs' 3 ns switching time. The monitor's trip rose with
+   temperature (0.876 V at -40 C and 0.928 V at 105 C at tt, block testbench by DC sweep), so it
+   was lowest where the gates are slowest.
+
+   The detector NMOS now runs at a lower current density, just below its
+   zero-temperature-coefficient point, so the trip falls slightly with temperature, and the
+   divider ratio is 0.83 in place of 0.93. A MIM capacitor from the reference to ground makes
+   the capacitive divider match the resistive one, which removed a reference step at wake that
+   the larger ratio had grown. Over the corners at -40 and 105 C the trip now spans 0.88 to
+   0.97 V, with the highest at ss, -40 C, GOOD falls between 9 ns before and 1.5 ns after the
+   DC trip on a 1 V/us ramp and within 8.7 ns of a 3 ns step to 0.7 V, and the monitor draws
+   1.5 nA in sleep at ff, 105 C, 0.4 nA more than before (supply_monitor block testbench).
+   The powercycle testbench at ss, -40 C (by hand) then read a trip at 0.965 V and no flipped
+   MTJ.
 
 Macro testbench over its CPU budget
    The load and five searches take 5,451 time points (about 0.19 s each) and 1,029 s of CPU at
@@ -516,6 +535,14 @@ Word bench at the slow corners
    the weak-polarity miss at column 15 was not seen, because the key-0 levels sat on INV1's
    trip point. With the rails and the rebuilt decision path every one-bit miss is seen. The
    bench now starts awake and runs only its three searches, 65 ns in all.
+
+Word testbench's operating point
+   In the sign-off run of commit c63f732 the word testbench found no operating point at ss,
+   105 C and fs, -40 C. Every node read NaN after gmin and source stepping had failed, and the
+   same deck with Sparse failed too. A node set of VSSA near ground and GOOD at VDD
+   let the failing deck converge by source stepping, and with the present netlist both
+   corners converge by gmin stepping (by hand). The node set only guides the first iteration,
+   so the searches start from the same state.
 
 Standby current over its limit
    The standby testbench now starts from the sleep operating point of the whole core and reads

@@ -40,8 +40,9 @@ First review
      - Clear with both selects on. The transmission gate also feeds the other MTJ's select path,
        and the MTJ that must keep its state sees 25 to 57 uA against a 40 uA critical current.
      - A
-     - SL low and SLB high in every written column during a clear
-       (SL = (EVAL + SET) D1, SLB = EVAL D0 + CLR (D1 + D0), WBL = CLR D0).
+     - In a clear the far line of the MTJ that keeps its state is driven so that this MTJ
+       carries current in its set direction
+       (SL = (EVAL + SET + CLR) D1, SLB = EVAL D0 + CLR D1, WBL = CLR D0).
      - ``macro`` bench writes every MTJ from its opposite state at every corner.
    * - R4
      - Standby at ff, 1.32 V, 105 C. Footer leakage was budgeted at 50 mV drain bias. With the
@@ -54,9 +55,9 @@ First review
      - The supply falls through 0.8 V during a search train. The inverter-chain window stretches
        past the MTJ switching time while the divider current stays above the critical current.
      - A
-     - A supply monitor forces ACT, EVAL, SET, CLR and BOOST low below a trip point between 0.85
-       and 1.0 V.
-     - ``powercycle`` bench, VDD ramped to zero at 1 V per us during a search train.
+     - A supply monitor forces ACT, EVAL, SET, CLR and BOOST low below a trip point between 0.88
+       and 0.97 V, highest when cold and slow, where the window is longest.
+     - ``powercycle`` bench, VDD ramped from 1.04 V to 0.7 V at 1 V per us during a search train.
    * - R6
      - First search after wake or reset. MID parks at VDD in sleep, the match lines are held low
        and every word misses.

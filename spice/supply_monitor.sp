@@ -1,32 +1,30 @@
 * NVTCAM supply monitor
 .subckt supply_monitor SLEEP GOOD VDD VSS
 
-* gate reference, 0.93 VDD
-* The divider is switched off in sleep. The MIM capacitor across the upper resistor is about
-* three times what cancels the lower resistor's own capacitance, so on a 1 V/us collapse the
-* reference runs a few mV ahead of the divided supply and the detector trips earlier.
+* gate reference, 0.83 VDD
+* The divider is switched off in sleep. The two MIM capacitors divide in about the resistors'
+* ratio, so the reference follows a fast supply edge without a step at wake, and leads a
+* falling supply slightly.
 * XSD is wide because the MIM's charge must leave through it when the supply drops by 0.5 V
 * in 3 ns, where a thick-oxide PMOS at 0.7 V passes little current.
 XSD D SLEEP VDD VDD sg13_hv_pmos w=8u l=0.45u
 XRT D G VSS rhigh w=0.5u l=60u
 XCT D G cap_cmim w=33u l=33u
-XRB G VSS VSS rhigh w=0.5u l=800u
-* discharges the reference in sleep, which would otherwise take 3 us through the divider
+XRB G VSS VSS rhigh w=0.5u l=299u
+XCB G VSS cap_cmim w=10u l=10u
+* discharges the reference in sleep, which would otherwise decay slowly through the divider
 XGD G SLEEP VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-* At wake the MIM lifts the reference above its divided level, and the error decays over a
-* few hundred ns. SLEEP falling pulls it back down by the same amount, so a collapse soon after
-* a wake is not seen late.
-XCS G SLEEP cap_cmim w=2.8u l=2.8u
 
 * threshold detector
-* The thick-oxide device runs near its zero-temperature-coefficient point at the trip, so
-* the trip stays within 0.86 to 0.99 V over the corners. The resistor load sets its current,
-* 1 uA at the trip and at most 5 uA in all at the fast corner.
-XR2 VDD T VSS rhigh w=0.5u l=8u
-XR1 T X VSS rhigh w=0.5u l=160u
-XMN X G VSS VSS sg13_hv_nmos w=0.35u l=1.5u
+* The thick-oxide device runs just below its zero-temperature-coefficient current at the trip,
+* so the trip is highest when cold and slow, where the search window is longest: 0.88 to
+* 0.97 V over the corners. The resistor load sets its current, 2 uA at the trip and at most
+* 9 uA in all at the fast corner.
+XR2 VDD T VSS rhigh w=0.5u l=4u
+XR1 T X VSS rhigh w=0.5u l=80u
+XMN X G VSS VSS sg13_hv_nmos w=1.6u l=1.5u
 
-* hysteresis, 4 to 16 mV
+* hysteresis, 4 to 10 mV
 * shorts 5 percent of the load while GOOD is low
 XSW T GOOD VDD VDD sg13_lv_pmos w=1u l=0.13u
 

@@ -35,13 +35,13 @@ what is open is `signoff/pending`, which CI prints.
 | cell | spice/cell.sp | select pair T1 (PMOS, own n-well, 16 um) and T2 (NMOS, 8 um, isolated p-well tied to its source), write gate to MID, INV1 with a current-source pull-up from VBP, INV2, match-line pull-down, NAND3 feedback on T1's well |
 | trip_bias | spice/trip_bias.sp | replica of INV1 biased at 0.535 VDD, which sets every INV1's trip point |
 | match_sense | spice/match_sense.sp | match-line precharge and sense inverter |
-| column_driver | spice/column_driver.sp | SL = (EVAL + SET) D1, SLB = EVAL D0 + CLR (D1 + D0), WBL = CLR D0; SL, SLB and WBL each drive the current of eight cells |
-| row_driver | spice/row_driver.sp | WLN between VPP and ground, WLP_B between VDD and VNN, through level shifters, sequenced so that no line floats; each line takes the first part of its swing from VDD or ground and the rest from its rail; write gate and feedback enable |
+| column_driver | spice/column_driver.sp | SL = (EVAL + SET + CLR) D1, SLB = EVAL D0 + CLR D1, WBL = CLR D0; in a clear the MTJ that keeps its state carries current in its set direction; SL, SLB and WBL each drive the current of eight cells |
+| row_driver | spice/row_driver.sp | WLN between VPP and ground, WLP_B between VDD and VNN, through level shifters, sequenced so that no line floats; write gate and feedback enable |
 | wordline_supply | spice/wordline_supply.sp and spice/wl_*.sp | bandgap reference, VPP and VNN charge pumps with their comparators and 200 pF reservoirs, VNN regulated from both sides, READY latched until EN falls |
 | core_gate | spice/core_gate.sp | GOOD = SUPPLY_OK and READY; blocks ACT, SRCH, SET and CLR while GOOD is low or RST is high |
 | timing | spice/timing.sp | precharge release, evaluation window (six gates and an RC stage), feedback enable after INV1 has decided |
 | sleep_switch | spice/sleep_switch.sp | thick-oxide footer, its slew-limited gate driver, always-on output isolation |
-| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.85 and 1.0 V; GOOD follows within 8 ns on a 1 V/us ramp |
+| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.88 and 0.97 V, highest when cold and slow, where the search window is longest; GOOD falls within 2 ns of the trip on a 1 V/us ramp and within 9 ns of a 3 ns step to 0.7 V (block testbench, every corner at -40 and 105 C) |
 | word, array, core | spice/word.sp, array.sp, core.sp | hierarchy netlists kept by hand; core.sp holds the search path (core_path) and the core with its supply |
 | MTJ | va/mtj.va, spice/mtj_bench.sp | Verilog-A bench model: 2 kOhm and 4 kOhm, 70 uA and 40 uA critical currents, 3 ns switching time |
 | controller | rtl/ | search, write (clear valid, set data, clear data, set valid), invalidate, init, table load in twelve pulses, sleep, wake with its wait, abort on GOOD loss; an always-on part of 8 flip-flops answers commands in sleep and drives both footers |
