@@ -130,6 +130,8 @@ XM SLEEP SUPPLY_OK VDDM VSS supply_monitor
 * idle pumps, flying nodes at their rails
 .ic v(xwl.xpp.f1)={vpp_level} v(xwl.xpp.f2)={vpp_level} v(xwl.xpp.ga)={vdd} v(xwl.xpp.gb)={vdd}
 + v(xwl.xpn.f1)={vdd-vnn_span} v(xwl.xpn.f2)={vdd-vnn_span} v(xwl.xpn.na)=0 v(xwl.xpn.nb)=0
+* supply good
+.ic v(supply_ok)={vdd}
 
 * output loads, one controller input each
 XLM0 MATCH0 VSS cparasitic c=10f

@@ -244,6 +244,11 @@ Awake operating point
    the operating point converges at tt, ss, ff, sf and fs. At ss the clamp's comparator reads the
    span as over its level and acts from the first time step, as it would on chip.
 
+   The energy testbench held the same supply nodes and READY, but not SUPPLY_OK. With the
+   monitor's new detector its operating point failed at tt in the sign-off run of commit
+   e663ce8, every node NaN. With SUPPLY_OK held as well, as the macro testbench does, it
+   converged by dynamic gmin stepping (by hand at tt).
+
 Supply step stalls the simulator
    A step from 1.08 to 1.32 V in 20 ns stopped ngspice in the VNN pump's isolation diode at tt,
    105 C and at ss, -40 C. The rails testbench now ramps the step over 100 ns.
@@ -318,6 +323,14 @@ Isolation diode stops the whole-core runs
    device, where 0.2 ns passed and a 1e12 Ohm rshunt and trapezoidal integration did not. The
    macro, wake and update testbenches now take at most 0.2 ns steps. This avoids the stops
    rather than removes their cause, so another deck or corner can still meet one.
+
+   The same kit device stopped other testbenches in later sign-off runs, each time at a
+   different corner. In the run of commit c63f732 the rails testbench stopped at tt and ss,
+   -40 C in the VNN pump's isolation box, and in the run of commit e663ce8 at ff, -40 C at
+   399 ns (there in the box's reverse-leakage diode), while tt and ss, -40 C then passed by
+   hand and in sign-off. In that run the word testbench at sf, -40 C stopped at its first time
+   point in a row driver's box after its operating point had failed. The cause is not found
+   yet.
 
 Control-section syntax
    ``>`` in an ngspice control line is an output redirection, so a vector comparison silently
@@ -558,28 +571,31 @@ Rails runs over their limit on a busy machine
    share of the sign-off time.
 
 Sign-off run over 30 minutes
-   The clean-clone CI run of commit 6654665 took 48 minutes on 8 cores. The time between each
-   run's deck and its last output line, summed over each testbench's runs, was:
+   The clean-clone CI run of commit e663ce8 took 74 minutes on 8 cores, while two other
+   simulations shared the machine for most of it. The time between each run's deck and its
+   last output line, summed over each testbench's runs, was:
 
    ===========  ====  ============  ==============
    testbench    runs  sum (min)     longest (min)
    ===========  ====  ============  ==============
-   rails        10    92.7          12.2
-   cell         310   62.6          0.3
-   macro        5     55.4          14.4
-   wake         5     30.5          11.7
-   word         11    28.1          2.8
-   update       1     8.0           8.0
-   energy       1     4.6           4.6
-   standby      1     2.1           2.1
-   row_driver   11    1.6           0.1
+   macro        5     151.3         31.1
+   rails        10    147.8         20.9
+   cell         310   92.8          0.5
+   powercycle   5     50.3          10.5
+   word         11    39.5          4.3
+   wake         5     35.2          7.4
+   powercut     4     18.6          5.5
+   update       1     11.4          11.4
+   energy       1     8.4           8.4
+   standby      1     3.3           3.3
+   row_driver   11    2.6           0.3
    ===========  ====  ============  ==============
 
-   The macro and wake runs at ss and the five powercycle runs stopped at their limits, and
-   their last output came before that, so their share is larger than the table shows. The
-   rails, macro and wake runs are each longer than a quarter of the whole run, so the last of
-   them sets its end. By hand the word testbench now takes 130 to 150 s of CPU a run and the
-   cell testbench 9 to 12 s.
+   The sum is 561 minutes, so 8 cores need at least 70 minutes. The energy run stopped in its
+   operating point, so its share is short. The macro runs take at most 0.2 ns steps over
+   400 ns because of the isolation-diode stops, and the rails runs simulate 2.2 us of
+   start-up, search trains and write pulses. The cell testbench's 310 runs of 18 s each come
+   next. Reaching 30 minutes needs the macro and rails runs at about a third of their time.
 
 Wrong decisions undercounted
    The cell testbench counted 2 wrong decisions in 296 mismatch runs in the landing before. Its

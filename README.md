@@ -10,8 +10,9 @@ with body-bias feedback ("A High-Speed Robust NVM-TCAM Design Using Body Bias Fe
 
 This is the fourth cut. Every block exists as transistors, the word lines are driven from
 regulated rails, the controller loads a whole table in twelve pulses, and the whole core runs
-with its controller and its word-line supply in testbenches under 400 ns. At the typical corner
-the table load and its searches come out right. Several rows are not met yet, and the list of
+with its controller and its word-line supply in testbenches under 400 ns. At every corner the
+table load and its searches come out right, and neither the searches nor a supply loss flip an
+MTJ. Several rows are not met yet, and the list of
 what is open is `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -60,24 +61,24 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 
 | figure | limit | value | testbench, corners |
 |---|---|---|---|
-| sensing margin, both polarities | at least 150 mV | 78.9 mV over 297 mismatch runs (3 stop in the operating point at -40 C); without mismatch 86 mV at fs, -40 C and 105 to 145 mV elsewhere | cell, every corner |
-| wrong decisions at MATCH | 0 | 0 without mismatch at every corner; 21 of 297 mismatch runs wrong, 19 of them at fs, -40 C | cell, every corner |
-| largest gate-source voltage of the select pairs | at most 1.65 V | 1.551 to 1.565 V | cell, every corner |
+| sensing margin, both polarities | at least 150 mV | 79.7 mV over 298 mismatch runs (fs, -40 C; 2 runs found no operating point at -40 C); without mismatch 85 mV at fs, -40 C (by hand) | cell, every corner |
+| wrong decisions at MATCH | 0 | 0 in the 60 mismatch runs at tt that the row judges; in the margin row's runs 21 of 30 at fs, -40 C decide wrong, with 1 or 2 cells each | cell, every corner |
+| largest gate-source voltage of the select pairs | at most 1.65 V | 1.550 to 1.566 V | cell, every corner |
 | largest voltage on a row-driver device | at most 1.65 V | 1.616 to 1.641 V | row_driver, every corner |
 | row-driver supply current, worst state | at most 5000 nA | 2820 nA (2020 nA from VDD and VPP, against 2190 nA of off current) | row_driver, ff, 1.32 V, 105 C |
-| one-bit miss latency, worst of both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.78 ns (ss, 105 C) | word, every corner |
-| window slack over the slowest one-bit miss | at least 0.3 ns | 0.137 ns at sf, 105 C; 0.19 to 0.26 ns at sf, -40 C and ff, -40 C; up to 0.53 ns elsewhere | word, every corner |
-| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.39 mV | word, ff |
-| EN to READY | at most 1000 ns | 182 ns (ff, -40 C) to 878 ns (ss, 105 C) | rails, every corner |
-| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 110.1 mV, set by the write pulse and the ACT edges; search trains 9 to 26 mV | rails, every corner |
-| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.716 V | rails, every corner |
-| search energy, every key bit 1 | at most 400 fJ per bit | 472.0 fJ for the search path, 483.8 fJ with the word-line supply and the monitor (sign-off run of commit 523d3d3) | energy, tt |
-| power at 10 million searches per second | at most 1 mW | 0.754 mW with the word-line supply's idle current and regulation (sign-off run of commit 523d3d3) | energy, tt |
-| standby current, array gated off | at most 200 nA | 216.0 nA: search path 102.1, word-line supply 95.3, row drivers 17.4, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA (sign-off run of commit 523d3d3, stepped row driver) | standby, ff, 1.32 V, 105 C |
-| table load and searches: search errors, write errors, flipped MTJs | 0 | 0, 0, 0 at tt, ss and ff; 5, 80, 0 at sf, where the data clears take the partner MTJ; fs stops at 51 ns in a row driver's isolation diode (sign-off run of commit 523d3d3, stepped row driver) | macro, every corner |
-| wrong responses after a wake from the settled sleep state | 0 | 0 at every corner (sign-off run of commit 523d3d3) | wake, every corner |
+| one-bit miss latency, worst of both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.77 ns (ss, 105 C); no figure at sf, -40 C, where the operating point failed | word, every corner |
+| window slack over the slowest one-bit miss | at least 0.3 ns | 0.184 ns at sf, 105 C, up to 0.55 ns elsewhere; no figure at sf, -40 C | word, every corner |
+| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.29 to 0.58 mV | word, every corner |
+| EN to READY | at most 1000 ns | 278 ns (ff, 105 C) to 878 ns (ss, 105 C); ff, -40 C stopped at 399 ns in the VNN pump's isolation diode | rails, every corner |
+| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 90.2 mV, set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
+| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.707 V | rails, every corner |
+| search energy, every key bit 1 | at most 400 fJ per bit | 472.2 fJ for the search path, 484.5 fJ with the word-line supply and the monitor (by hand after the sign-off run, whose operating point failed) | energy, tt |
+| power at 10 million searches per second | at most 1 mW | 0.757 mW with the word-line supply's idle current and regulation (the same run by hand) | energy, tt |
+| standby current, array gated off | at most 200 nA | 192.2 nA: search path 83.2, word-line supply 95.2, row drivers 12.6, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA | standby, ff, 1.32 V, 105 C |
+| table load and searches: search errors, write errors, flipped MTJs | 0 | 0, 0, 0 at every corner | macro, every corner |
+| wrong responses after a wake from the settled sleep state | 0 | 0 at every corner | wake, every corner |
 | single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 | update, tt |
-| MTJs flipped by supply loss | 0 | 0 at tt, ff, sf and fs, 101 at ss, -40 C, where the search-line pulse outlasts the MTJs' switching time below 0.92 V (sign-off run of commit 523d3d3); the write cut in each pulse at tt: 0 flipped, 0 bad words, 0 wrong searches, every cut seen | powercycle every corner, powercut tt |
+| MTJs flipped by supply loss | 0 | 0 at every corner, with the monitor tripping at 0.917 (fs) to 0.965 V (ss); the write cut in each pulse at tt: 0 flipped, 0 bad words, 0 wrong searches, every cut seen | powercycle every corner, powercut tt |
 
 The macro, update and energy testbenches run the word-line supply with its pumps. They hold 29
 of its nodes and the monitor's output at their awake values through the operating point, which
@@ -145,6 +146,15 @@ old data, which `signoff/pending` lists.
 The project needs `signoff`, the sign-off command installed on the build machine. `make test`
 builds everything and runs `signoff run` on every configuration in `signoff/`. Only a last line
 of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run ends SIGNOFF OPEN.
+
+The clean-clone CI run of commit e663ce8 took 74 minutes of wall time on 8 cores, with two
+other simulations sharing the machine for most of it. It ended SIGNOFF FAIL on three runs that
+gave no value outside `signoff/pending`. The word testbench at sf, -40 C and the energy testbench
+found no operating point, and the rails testbench at ff, -40 C stopped in an isolation diode.
+The first and the last now stand on `signoff/pending`, and the energy testbench now holds
+SUPPLY_OK through its operating point. The run is over the 30
+minutes aimed at, and the design notes (section Sign-off run over 30 minutes) say where the
+time goes.
 
 ## Use
 
