@@ -128,8 +128,8 @@ XLG GOOD VSS cparasitic c=10f
 .ic v(vpp)={vpp_level} v(vnn)={vdd-vnn_span}
 
 * start the operating point near the awake state
-* Without it the operating point failed at ss, 105 C and fs, -40 C in one sign-off run.
-.nodeset v(vssa)=0.02 v(good)={vdd}
+* Without it the operating point fails at some corners, with every node NaN.
+.nodeset v(vssa)=0.02
 
 .control
 set num_threads=1

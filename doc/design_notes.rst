@@ -552,10 +552,13 @@ Word bench at the slow corners
 Word testbench's operating point
    In the sign-off run of commit c63f732 the word testbench found no operating point at ss,
    105 C and fs, -40 C. Every node read NaN after gmin and source stepping had failed, and the
-   same deck with Sparse failed too. A node set of VSSA near ground and GOOD at VDD
-   let the failing deck converge by source stepping, and with the present netlist both
-   corners converge by gmin stepping (by hand). The node set only guides the first iteration,
-   so the searches start from the same state.
+   same deck with Sparse failed too. A node set of VSSA near ground and GOOD at VDD let the
+   failing deck converge by source stepping, but in the run of commit e663ce8 the same node set
+   failed at sf, -40 C. On that deck a node set of VSSA alone converged by gmin stepping, while
+   VSSA with GOOD, VSSA with GOOD and VBP, and no node set failed. With VSSA alone the
+   testbench converged at all eleven runs of its rows by hand (latency 0.29 to 0.77 ns). The
+   node set only guides the first iteration, so the searches start from the same state, but
+   the outcome moves with small netlist changes, and another change can meet the fault again.
 
 Standby current over its limit
    The standby testbench now starts from the sleep operating point of the whole core and reads
