@@ -289,7 +289,9 @@ XW4 FBE VSS cparasitic c=17f
 set num_threads=1
 save v(vdd) v(ready) v(vpp) v(vnn) i(vddw)
 + v(en) v(vddw) v(vnn) v(vpp) v(vssa) v(xs.dis) v(xs.dis_b) v(xs.en_b) v(xs.xcl.la) v(xs.xcl.lb) v(xs.xcl.sa) v(xs.xcl.sb) v(xs.xpn.f1) v(xs.xpn.f2) v(xs.xpn.na) v(xs.xpn.nb) v(xs.xpn.nwg) v(xs.xpp.f1) v(xs.xpp.f2) v(xs.xpp.ga) v(xs.xpp.gb)
-tran 0.1n 2200n 0 1n
+* At most 0.2 ns per step. A 1 ns step across a VNN pump restart diverged into NaN at -40 C,
+* and ngspice starts each shorter retry from that solution, so the run stopped there.
+tran 0.1n 2200n 0 0.2n
 
 * a run that stopped early fails every figure
 let t_end = time[length(time) - 1]

@@ -332,6 +332,35 @@ Isolation diode stops the whole-core runs
    point in a row driver's box after its operating point had failed. The cause is not found
    yet.
 
+Pump restart stops the rails testbench
+   With the column driver of commit c63f732 the rails testbench stopped at tt and ss, -40 C, at
+   1,359.8 and 1,079.2 ns with "timestep too small" in the p-well diode of the VNN pump's
+   isolation box. Both stops lie where the controller hands over from the VPP pump to the VNN
+   pump. RUNP had fallen 8 to 10 ns before RUNN rose, the steps had grown to the 1 ns maximum
+   in between, and the next step took in the RUNN edge. At tt its Newton iteration diverged
+   (VSSA reached -47 kV and VNN -1.2 kV in the iterates) and turned to NaN after 76 iterations.
+   ngspice starts each shorter retry from that solution, so 13 retries down to 1e-20 s failed
+   after 100 iterations each. The diode is named only because it was the last device to report
+   non-convergence before the NaN. It carries its gmin current of 1.5 pA until the stop, and
+   one isolbox driven into forward bias and into breakdown at -40 C runs without a stop.
+
+   With the column driver of commit e663ce8 the runs at tt and ss, -40 C passed with 1 ns steps,
+   but at tt the same restart took 63 iterations with iterates above 100 V, and ff, -40 C
+   stopped at 399 ns during start-up. The table counts the Newton iterations of the hardest
+   step and of the whole run (by hand). The testbench now takes at most 0.2 ns steps.
+
+   ============  =========  ==============  ========  ==============  ========
+   maximum step  column     tt, hardest     tt, run   ss, hardest     ss, run
+                 driver     step                      step
+   ============  =========  ==============  ========  ==============  ========
+   1 ns          c63f732    stop                      stop
+   1 ns          e663ce8    63              57,766    33              80,538
+   0.5 ns        c63f732    50              61,180    43              83,445
+   0.3 ns        c63f732    17              65,394    16              87,072
+   0.2 ns        c63f732    8               70,684    8               89,237
+   ============  =========  ==============  ========  ==============  ========
+
+
 Control-section syntax
    ``>`` in an ngspice control line is an output redirection, so a vector comparison silently
    wrote a file. The benches use ``gt`` and ``lt``. A ``.param`` is not a vector in the control

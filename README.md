@@ -69,9 +69,9 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 | one-bit miss latency, worst of both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.77 ns (ss, 105 C) (word testbench at every corner by hand after the sign-off run, whose operating point failed at sf, -40 C) | word, every corner |
 | window slack over the slowest one-bit miss | at least 0.3 ns | 0.184 ns at sf, 105 C, 0.237 ns at sf, -40 C, 0.270 and 0.275 ns at ff, 0.34 to 0.55 ns elsewhere (the same runs by hand) | word, every corner |
 | match-line droop, 16-bit match (stretch) | at most 100 mV | 0.29 to 0.58 mV (the same runs by hand) | word, every corner |
-| EN to READY | at most 1000 ns | 278 ns (ff, 105 C) to 878 ns (ss, 105 C); ff, -40 C stopped at 399 ns in the VNN pump's isolation diode | rails, every corner |
-| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 90.2 mV, set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
-| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.707 V | rails, every corner |
+| EN to READY | at most 1000 ns | 182 ns (ff, -40 C, by hand with the 0.2 ns steps the testbench now takes) to 878 ns (ss, 105 C) | rails, every corner |
+| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 90.2 mV at nine corners, 110.0 mV at ff, -40 C (by hand), set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
+| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.707 V (1.693 V at ff, -40 C by hand) | rails, every corner |
 | search energy, every key bit 1 | at most 400 fJ per bit | 472.2 fJ for the search path, 484.5 fJ with the word-line supply and the monitor (by hand after the sign-off run, whose operating point failed) | energy, tt |
 | power at 10 million searches per second | at most 1 mW | 0.757 mW with the word-line supply's idle current and regulation (the same run by hand) | energy, tt |
 | standby current, array gated off | at most 200 nA | 192.2 nA: search path 83.2, word-line supply 95.2, row drivers 12.6, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA | standby, ff, 1.32 V, 105 C |
@@ -151,9 +151,10 @@ The clean-clone CI run of commit e663ce8 took 74 minutes of wall time on 8 cores
 other simulations sharing the machine for most of it. It ended SIGNOFF FAIL on three runs that
 gave no value outside `signoff/pending`. The word testbench at sf, -40 C and the energy testbench
 found no operating point, and the rails testbench at ff, -40 C stopped in an isolation diode.
-The rails stop now stands on `signoff/pending`. The word testbench's node set is now on VSSA
-alone, with which all of its runs converge by hand, and the energy testbench now holds SUPPLY_OK
-through its operating point. The run is over the 30
+The rails testbench now takes at most 0.2 ns steps (Design notes, section Pump restart stops
+the rails testbench), with which it passes at ff, tt and ss, -40 C by hand. The word
+testbench's node set is now on VSSA alone, with which all of its runs converge by hand, and the
+energy testbench now holds SUPPLY_OK through its operating point. The run is over the 30
 minutes aimed at, and the design notes (section Sign-off run over 30 minutes) say where the
 time goes.
 
