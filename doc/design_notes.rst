@@ -345,9 +345,13 @@ Pump restart stops the rails testbench
    one isolbox driven into forward bias and into breakdown at -40 C runs without a stop.
 
    With the column driver of commit e663ce8 the runs at tt and ss, -40 C passed with 1 ns steps,
-   but at tt the same restart took 63 iterations with iterates above 100 V, and ff, -40 C
-   stopped at 399 ns during start-up. The table counts the Newton iterations of the hardest
-   step and of the whole run (by hand). The testbench now takes at most 0.2 ns steps.
+   but at tt the same restart took 63 iterations with iterates above 100 V. ff, -40 C stopped at
+   399.0 ns in the same way, on a 0.76 ns step that took in the first rise of RUNN in start-up,
+   and named dinrevh of the same box. The table counts the Newton iterations of the hardest
+   step and of the whole run, on decks without measurements run by hand. The testbench now
+   takes at most 0.2 ns steps, with which tt, ss and ff at -40 C complete (sign-off decks by
+   hand) and their figures move by at most 2 mV. The other seven corners have not been run
+   with the shorter step.
 
    ============  =========  ==============  ========  ==============  ========
    maximum step  column     tt, hardest     tt, run   ss, hardest     ss, run
