@@ -42,7 +42,7 @@ what is open is `signoff/pending`, which CI prints.
 | core_gate | spice/core_gate.sp | GOOD = SUPPLY_OK and READY; blocks ACT, SRCH, SET and CLR while GOOD is low or RST is high |
 | timing | spice/timing.sp | precharge release, evaluation window (six gates and an RC stage), feedback enable after INV1 has decided |
 | sleep_switch | spice/sleep_switch.sp | thick-oxide footer, its slew-limited gate driver, always-on output isolation |
-| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.88 and 0.97 V, highest when cold and slow, where the search window is longest; GOOD falls within 2 ns of the trip on a 1 V/us ramp and within 9 ns of a 3 ns step to 0.7 V (block testbench, every corner at -40 and 105 C) |
+| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.88 and 0.97 V, highest when cold and slow, where the search window is longest; GOOD falls within 2 ns of the trip on a 1 V/us ramp and within 9 ns of a 3 ns step to 0.7 V (block testbench by hand on the committed monitor, every corner at -40 and 105 C) |
 | word, array, core | spice/word.sp, array.sp, core.sp | hierarchy netlists kept by hand; core.sp holds the search path (core_path) and the core with its supply |
 | MTJ | va/mtj.va, spice/mtj_bench.sp | Verilog-A bench model: 2 kOhm and 4 kOhm, 70 uA and 40 uA critical currents, 3 ns switching time |
 | controller | rtl/ | search, write (clear valid, set data, clear data, set valid), invalidate, init, table load in twelve pulses, sleep, wake with its wait, abort on GOOD loss; an always-on part of 8 flip-flops answers commands in sleep and drives both footers |
@@ -69,9 +69,9 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 | one-bit miss latency, worst of both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.77 ns (ss, 105 C) (word testbench at every corner by hand after the sign-off run, whose operating point failed at sf, -40 C) | word, every corner |
 | window slack over the slowest one-bit miss | at least 0.3 ns | 0.184 ns at sf, 105 C, 0.237 ns at sf, -40 C, 0.270 and 0.275 ns at ff, 0.34 to 0.55 ns elsewhere (the same runs by hand) | word, every corner |
 | match-line droop, 16-bit match (stretch) | at most 100 mV | 0.29 to 0.58 mV (the same runs by hand) | word, every corner |
-| EN to READY | at most 1000 ns | 182 ns (ff, -40 C, by hand with the 0.2 ns steps the testbench now takes) to 878 ns (ss, 105 C) | rails, every corner |
-| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 90.2 mV at nine corners, 110.0 mV at ff, -40 C (by hand), set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
-| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.707 V (1.693 V at ff, -40 C by hand) | rails, every corner |
+| EN to READY | at most 1000 ns | 182 ns (ff, -40 C, by hand with the 0.2 ns steps the testbench now takes) to 878 ns (ss, 105 C, sign-off run with the 1 ns steps of commit e663ce8) | rails, every corner |
+| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 90.2 mV at nine corners (sign-off run with the 1 ns steps of commit e663ce8), 110.0 mV at ff, -40 C (by hand with 0.2 ns steps; tt and ss, -40 C moved by at most 2 mV with them), set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
+| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.707 V at nine corners (sign-off run with 1 ns steps), 1.693 V at ff, -40 C (by hand with 0.2 ns steps) | rails, every corner |
 | search energy, every key bit 1 | at most 400 fJ per bit | 472.2 fJ for the search path, 484.5 fJ with the word-line supply and the monitor (by hand after the sign-off run, whose operating point failed) | energy, tt |
 | power at 10 million searches per second | at most 1 mW | 0.757 mW with the word-line supply's idle current and regulation (the same run by hand) | energy, tt |
 | standby current, array gated off | at most 200 nA | 192.2 nA: search path 83.2, word-line supply 95.2, row drivers 12.6, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA | standby, ff, 1.32 V, 105 C |
@@ -154,7 +154,9 @@ found no operating point, and the rails testbench at ff, -40 C stopped in an iso
 The rails testbench now takes at most 0.2 ns steps (Design notes, section Pump restart stops
 the rails testbench), with which it passes at ff, tt and ss, -40 C by hand. The word
 testbench's node set is now on VSSA alone, with which all of its runs converge by hand, and the
-energy testbench now holds SUPPLY_OK through its operating point. The run is over the 30
+energy testbench now holds SUPPLY_OK through its operating point. These three testbench changes
+came after that run and have not been through `.ci/run`; the circuit netlists are those of
+commit e663ce8. The run is over the 30
 minutes aimed at, and the design notes (section Sign-off run over 30 minutes) say where the
 time goes.
 
