@@ -566,7 +566,10 @@ Searches wrote every cell before the monitor tripped at ss
    the larger ratio had grown. Over the corners at -40 and 105 C the trip now spans 0.88 to
    0.97 V, with the highest at ss, -40 C, GOOD falls between 9 ns before and 1.5 ns after the
    DC trip on a 1 V/us ramp and within 8.7 ns of a 3 ns step to 0.7 V, and the monitor draws
-   1.5 nA in sleep at ff, 105 C, 0.4 nA more than before (supply_monitor block testbench).
+   1.5 nA in sleep at ff, 105 C, 0.4 nA more than before (supply_monitor block testbench, with
+   SUPPLY_OK loaded by the core gate alone). In the core SUPPLY_OK also drives the word-line
+   supply's EN inputs (the dividers' and the VPP pump's switch gates, the control block and the
+   clamp), and with that load GOOD falls later and misses 9 ns on the step at ss, -40 C.
    The powercycle testbench at ss, -40 C (by hand) then read a trip at 0.965 V and no flipped
    MTJ.
 

@@ -309,3 +309,22 @@ revised plan. "Open" means that the fix is not built yet or that the covering ro
      - B
      - The cell testbench runs on the real rails.
      - ``cell`` testbench.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 30 24
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - L1
+     - Six figures held under fewer conditions than they stated (standby, EN to READY, the
+       monitor's step, latency and slack, the power-up ramp, supply loss).
+     - B
+     - Each names its conditions and where it is not met.
+     - README, ``signoff/pending``.

@@ -42,7 +42,7 @@ what is open is `signoff/pending`, which CI prints.
 | core_gate | spice/core_gate.sp | GOOD = SUPPLY_OK and READY; blocks ACT, SRCH, SET and CLR while GOOD is low or RST is high |
 | timing | spice/timing.sp | precharge release, evaluation window (six gates and an RC stage), feedback enable after INV1 has decided |
 | sleep_switch | spice/sleep_switch.sp | thick-oxide footer, its slew-limited gate driver, always-on output isolation |
-| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.88 and 0.97 V, highest when cold and slow, where the search window is longest; GOOD falls within 2 ns of the trip on a 1 V/us ramp and within 9 ns of a 3 ns step to 0.7 V (block testbench by hand on the committed monitor, every corner at -40 and 105 C) |
+| supply_monitor | spice/supply_monitor.sp | lowers SUPPLY_OK below a trip point between 0.88 and 0.97 V, highest when cold and slow, where the search window is longest; GOOD falls within 2 ns of the trip on a 1 V/us ramp and within 9 ns of a 3 ns step to 0.7 V with SUPPLY_OK loaded by the core gate alone (block testbench by hand on the committed monitor, every corner at -40 and 105 C). In the core SUPPLY_OK also drives the word-line supply's EN inputs, and with that load the step figure is not met at ss, -40 C |
 | word, array, core | spice/word.sp, array.sp, core.sp | hierarchy netlists kept by hand; core.sp holds the search path (core_path) and the core with its supply |
 | MTJ | va/mtj.va, spice/mtj_bench.sp | Verilog-A bench model: 2 kOhm and 4 kOhm, 70 uA and 40 uA critical currents, 3 ns switching time |
 | controller | rtl/ | search, write (clear valid, set data, clear data, set valid), invalidate, init, table load in twelve pulses, sleep, wake with its wait, abort on GOOD loss; an always-on part of 8 flip-flops answers commands in sleep and drives both footers |
@@ -66,19 +66,23 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 | largest gate-source voltage of the select pairs | at most 1.65 V | 1.550 to 1.566 V | cell, every corner |
 | largest voltage on a row-driver device | at most 1.65 V | 1.616 to 1.641 V | row_driver, every corner |
 | row-driver supply current, worst state | at most 5000 nA | 2820 nA (2020 nA from VDD and VPP, against 2190 nA of off current) | row_driver, ff, 1.32 V, 105 C |
-| one-bit miss latency, worst of both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.77 ns (ss, 105 C) (word testbench at every corner by hand after the sign-off run, whose operating point failed at sf, -40 C) | word, every corner |
-| window slack over the slowest one-bit miss | at least 0.3 ns | 0.184 ns at sf, 105 C, 0.237 ns at sf, -40 C, 0.270 and 0.275 ns at ff, 0.34 to 0.55 ns elsewhere (the same runs by hand) | word, every corner |
+| one-bit miss latency, both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.77 ns (ss, 105 C) with VPP and the VNN span at 1.55 V and the word testbench's key and stored pattern (word testbench at every corner by hand after the sign-off run, whose operating point failed at sf, -40 C). Lower rails within the regulated band and other keys and stored patterns read slower | word, every corner |
+| window slack over the one-bit misses of the word testbench | at least 0.3 ns | 0.184 ns at sf, 105 C, 0.237 ns at sf, -40 C, 0.270 and 0.275 ns at ff, 0.34 to 0.55 ns elsewhere (the same runs by hand, rails at 1.55 V, the word testbench's pattern). Lower rails and other patterns leave less slack | word, every corner |
 | match-line droop, 16-bit match (stretch) | at most 100 mV | 0.29 to 0.58 mV (the same runs by hand) | word, every corner |
-| EN to READY | at most 1000 ns | 182 ns (ff, -40 C, by hand with the 0.2 ns steps the testbench now takes) to 878 ns (ss, 105 C, sign-off run with the 1 ns steps of commit e663ce8) | rails, every corner |
+| EN to READY | at most 1000 ns | 182 ns (ff, -40 C, by hand with the 0.2 ns steps the testbench now takes) to 878 ns (ss, 105 C, sign-off run with the 1 ns steps of commit e663ce8), with EN raised from a separate source 250 ns after the supply has settled. In the core EN is SUPPLY_OK, which the monitor raises part-way up a power-up ramp, and from such a ramp the start-up is slower and exceeds 1000 ns at ss | rails, every corner |
 | rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 90.2 mV at nine corners (sign-off run with the 1 ns steps of commit e663ce8), 110.0 mV at ff, -40 C (by hand with 0.2 ns steps; tt and ss, -40 C moved by at most 2 mV with them), set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
 | largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.707 V at nine corners (sign-off run with 1 ns steps), 1.693 V at ff, -40 C (by hand with 0.2 ns steps) | rails, every corner |
 | search energy, every key bit 1 | at most 400 fJ per bit | 472.2 fJ for the search path, 484.5 fJ with the word-line supply and the monitor (by hand after the sign-off run, whose operating point failed) | energy, tt |
 | power at 10 million searches per second | at most 1 mW | 0.757 mW with the word-line supply's idle current and regulation (the same run by hand) | energy, tt |
-| standby current, array gated off | at most 200 nA | 192.2 nA: search path 83.2, word-line supply 95.2, row drivers 12.6, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA | standby, ff, 1.32 V, 105 C |
+| standby current, array gated off | at most 200 nA | 192.2 nA for the core and its supply alone (search path 83.2, word-line supply 95.2, row drivers 12.6, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA). With the controller's always-on part the macro misses 200 nA | standby, ff, 1.32 V, 105 C |
 | table load and searches: search errors, write errors, flipped MTJs | 0 | 0, 0, 0 at every corner | macro, every corner |
 | wrong responses after a wake from the settled sleep state | 0 | 0 at every corner | wake, every corner |
 | single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 | update, tt |
-| MTJs flipped by supply loss | 0 | 0 at every corner, with the monitor tripping at 0.917 (fs) to 0.965 V (ss); the write cut in each pulse at tt: 0 flipped, 0 bad words, 0 wrong searches, every cut seen | powercycle every corner, powercut tt |
+| MTJs flipped by supply loss | 0 | 0 at every corner for a 1 V/us ramp through the monitor's trip during a search train, with the monitor tripping at 0.917 (fs) to 0.965 V (ss). 0 flipped, 0 bad words, 0 wrong searches and every cut seen for a 3 ns drop to 0.7 V in each pulse of a single-word write at tt. A supply that drops within a few ns to 0.7 V and stays there while a search with every key bit 1 is under way flips MTJs at ss, -40 C, because the evaluation window stretches far past the MTJs' 3 ns switching time before GOOD falls | powercycle every corner, powercut tt |
+
+The supply's start-up is shown for one power-up profile only. The rails testbench raises VDD
+from 0 V to the corner's supply in 50 ns, with the footer on, and raises EN from a separate
+source 250 ns after the supply has settled. No testbench shows GOOD through a power-up ramp yet.
 
 The macro, update and energy testbenches run the word-line supply with its pumps. They hold 29
 of its nodes and the monitor's output at their awake values through the operating point, which
