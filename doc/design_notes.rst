@@ -235,7 +235,7 @@ Awake operating point
    devices. The cell, word, energy, macro, wake and update testbenches therefore take the rails
    from the reservoirs alone (subcircuit wl_reservoir, the same one the supply uses).
 
-   The macro and update testbenches now run the real supply. A node set of its awake state did
+   The macro, update and wake testbenches now run the real supply. A node set of its awake state did
    not converge at tt: the whole core converges only through dynamic gmin stepping, which
    starts at 1e-3 S and drops a node set after its first step. An ``.ic`` holds its node
    through the stepping and releases it at the first time step, so these testbenches hold 28
@@ -258,6 +258,31 @@ READY set before the rails
    and the VPP tap's capacitive divider carried its sleep charge past EN. READY rose while VPP
    was still 1.31 V at ff, -40 C. The chain is gated by EN, the VPP divider is resistive, and a
    latch must first see each rail short before it may report it reached.
+
+GOOD before the rails after a wake and at power-up
+   READY and its latches sit on VSSA and were cleared only while EN was low. In sleep VSSA
+   floats up to VDD with every latch node, READY included, and the core gate reads READY
+   against VSS. After a wake the monitor raises SUPPLY_OK, which is EN, about 15 ns after SLEEP
+   falls, while the footer's gate takes about 100 ns to pull VSSA down, so GOOD rose 23 ns after
+   SLEEP fell with VPP and VNN still at 1.20 V, and every search after the controller's wait was
+   answered wrongly (whole core with the controller at tt). At power-up the footer's gate lags
+   a fast ramp. With a 10 ns ramp to 1.32 V, VSSA floated up to 0.98 V before the footer
+   conducted, READY's low level with it, and GOOD pulsed for 11.1 ns at fs and 8.5 ns at ss
+   (power-up testbench). The delay chain came up set as well, because its capacitors held its
+   nodes at VSSA, which was the chain's set state, and its pull-ups could not charge them with
+   0.3 V across them.
+
+   READY is now pulled down to VSS through its own output stage, so it reads low wherever VSSA
+   sits. The delay chain's nodes rest discharged to VSSA in the cleared state and are charged
+   by weak PMOS pull-ups, so it comes up cleared whenever its capacitors start without charge
+   (OK to OKD 135 ns at tt, within 10 % of the chain before at every corner, by hand). READY's
+   latches clear on OKD instead of EN, and READY needs OKD, so neither can be set until the
+   chain has run its whole delay with EN high and a ground under it. The power-up testbench
+   then read one GOOD edge at every corner for the 10 ns and 2 us ramps and at fs and ss for
+   the 10 ns ramp to 1.32 V, with both rails at 1.53 V or more. The rebuilt wake testbench,
+   which runs the real supply from the sleep operating point, read 0 wrong responses at tt, ff
+   and sf, with GOOD 443 to 942 ns after SLEEP falls. EN to READY in the rails testbench at tt
+   moved from 378.2 to 378.8 ns and the standby current at ff from 192.2 to 192.1 nA (by hand).
 
 VNN limit cycle
    With slow taps and a strong clamp, VNN cycled between spans of 1.3 and 1.78 V. The
@@ -301,6 +326,16 @@ Sparse pivots at ss, -40 C
    and pivrel 1e-8 it keeps the diagonal (fill-in 32,883 at ss, 25,424 at tt), with the same
    iterations and time points, and the whole run at ss took 846 s. Every whole-core testbench
    uses these thresholds.
+
+Sleep operating point at -40 C
+   The wake testbench starts from the core's sleep operating point with its real supply. At tt
+   a node set alone failed gmin and source stepping, because VPP floats on its reservoir in
+   sleep, and holding VPP at VDD by ``.ic`` converged (its free value is 1.2000 V). At ss and
+   fs, -40 C no setting tried converged: node sets, ``.ic`` on VPP, VNN, VSSA and the
+   reference's supply, KLU, Sparse's default pivots, more gmin and source steps, a larger
+   shunt resistance and a finer transient operating point. Each stops in row driver 0's
+   isolation junction. The same models at 27 C converge. The cause is not found, and the wake
+   row stands open at those corners.
 
 Powercycle testbench rebuilt
    The first powercycle testbench powered the whole core up from zero and ran seven rounds over

@@ -328,3 +328,9 @@ Later findings
      - B
      - Each names its conditions and where it is not met.
      - README, ``signoff/pending``.
+   * - L2
+     - After a wake and at a fast power-up GOOD rose before the rails were ready, because
+       READY floated up with VSSA.
+     - A
+     - READY pulled down to VSS, gated and cleared by a delay chain that comes up cleared.
+     - ``wake`` and ``powerup`` testbenches.

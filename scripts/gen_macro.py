@@ -24,7 +24,7 @@ BLOCKS = ["mtj_bench", "cell", "match_sense", "column_driver", "row_driver", "co
           "sleep_switch", "supply_monitor", "trip_bias",
           "wl_comparator", "wl_control", "wl_dividers", "wl_oscillator", "wl_reference", "wl_vnn_clamp", "wl_vnn_pump", "wl_vpp_pump", "wl_reservoir", "wordline_supply", "word", "array", "core"]
 
-# The wake bench runs the search path on the supply's reservoirs, without the pumps
+# The powercycle decks run the search path on the supply's reservoirs, without the pumps
 PATH_BLOCKS = ["mtj_bench", "cell", "match_sense", "column_driver", "row_driver", "core_gate", "timing",
                "sleep_switch", "supply_monitor", "trip_bias", "wl_reservoir", "word", "array", "core"]
 
@@ -60,8 +60,14 @@ AWAKE = [
 # Simulated time of the macro bench: load, first search with its precharge cycle, four more
 STOP_TIME = "400n"
 
-# Simulated time of the wake bench: footer settling, wake wait and two searches
-WAKE_STOP_TIME = "380n"
+# Latest end of the wake bench. The run stops 2 ns after DONE rises, so this bounds only a run
+# whose searches never end. With a mended READY the searches end about 1.2 us after the wake at ss.
+WAKE_STOP_TIME = "1600n"
+
+# Settled sleep state of the whole core. With a node set alone gmin and source stepping fail at
+# tt, because VPP floats on its reservoir in sleep, so VPP is held at the value it settles to.
+# VSSA and VNN are only guided, and settle within 0.2 mV of VDD at tt.
+SLEEP_STATE = [".ic v(vpp)={vdd}", ".nodeset v(vssa)={vdd-0.005} v(vnn)={vdd-0.005}"]
 
 # Simulated time of the update bench: a write, an invalidate and three searches
 UPDATE_STOP_TIME = "280n"
@@ -150,7 +156,7 @@ def awake_state():
     return lines
 
 
-def controller(vvp, extra_inputs=""):
+def controller(vvp, extra_inputs="", wake=False):
     digital_in = [f"d_{name.lower()}" for name in BRIDGE_IN]
     digital_out = [f"d_{name.lower()}" for name in CORE_OUT + STATUS_OUT]
     lines = ["* controller through d_cosim; bridge thresholds equal, so no edge is counted twice"]
@@ -162,9 +168,21 @@ def controller(vvp, extra_inputs=""):
                        "to_analog"], "ADAC "))
     lines.append(".model to_analog dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=50p t_fall=50p)")
     lines.append("")
+    if wake:
+        lines += ["* d_cosim starts every output at 0, so the operating point would be awake. SLEEP is held",
+                  "* high until 1 ns, by when the controller, asleep out of reset, drives it high itself.",
+                  "* The hold is analog, because XSPICE solves the first operating point before any event.",
+                  "VHOLD HOLD 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+                  "BHOLD SLEEP_HELD 0 v=max(v(SLEEP_DRV), v(HOLD))", "",
+                  "* DONE 2 ns late, which ends the run. A run paused at DONE and resumed stopped at once",
+                  "* with a timestep too small at RST, so the run is never resumed.",
+                  "ALATE d_done d_done_late done_delay",
+                  ".model done_delay d_buffer(rise_delay=2n fall_delay=2n)",
+                  "ALATEDAC [d_done_late] [DONE_LATE] to_analog", ""]
     lines.append("* controller output stage on the macro supply, so its levels follow VDD")
     for name in CORE_OUT:
-        lines.append(f"XO{name} {name}_DRV {name} VDD VSS output_stage")
+        source = "SLEEP_HELD" if wake and name == "SLEEP" else f"{name}_DRV"
+        lines.append(f"XO{name} {source} {name} VDD VSS output_stage")
     lines.append("")
     lines.append("* testbench status, read at the end")
     for name in STATUS_OUT:
@@ -231,12 +249,60 @@ def library():
             ".param vdd=1.2"]
 
 
+def wake_saves():
+    nodes = ["v(done_late)", "v(sleep)", "v(supply_ok)", "v(ready)", "v(vssa)"]
+    nodes += [f"v(xwl.xctl.{node})" for node in ("okd", "seenp", "seenn", "qp", "qn")]
+    return wrap(nodes, "save ")
+
+
+def wake_run():
+    """Transient that ends 2 ns after DONE rises, or at WAKE_STOP_TIME if it never does."""
+    return ["* end the run 2 ns after DONE rises; DONE swings from 0 to 1.2 V at every supply",
+            "stop when v(done_late) gt 0.6",
+            f"tran 200p {WAKE_STOP_TIME} 0 0.2n"]
+
+
+def wake_events():
+    """Wake command, GOOD, the first ACT and SRCH, and the end, each checked for presence."""
+    return ["* sentinels, kept by a failed measurement so that the figures fail",
+            "let t_sleep = -1", "let t_good_first = -1", "let t_good_last = -1",
+            "let t_act = -1", "let t_srch = -1", "let t_done = -1",
+            "let vpp_at_srch = -1", "let vnn_at_srch = -1", "let vdd_at_srch = -1", "",
+            "* wake command and GOOD after it, read at the controller's threshold",
+            "meas tran t_sleep when v(sleep)=$&half fall=1",
+            "let woken = t_sleep gt 0",
+            "meas tran t_good_first when v(good)=$&half rise=1 td=$&t_sleep",
+            "meas tran t_good_last when v(good)=$&half rise=last td=$&t_sleep",
+            "let good_seen = woken * (t_good_first gt t_sleep) * (t_good_last gt t_sleep)",
+            "let good_first_ns = good_seen * (t_good_first - t_sleep) * 1e9 - (1 - good_seen)",
+            "let good_last_ns = good_seen * (t_good_last - t_sleep) * 1e9 - (1 - good_seen)", "",
+            "* rails when the first search starts",
+            "meas tran t_srch when v(srch)=$&half rise=1",
+            "meas tran vpp_at_srch find v(vpp) at=$&t_srch",
+            "meas tran vnn_at_srch find v(vnn) at=$&t_srch",
+            "meas tran vdd_at_srch find v(vdd) at=$&t_srch",
+            "let searched = t_srch gt 0",
+            "let vpp_first = searched * vpp_at_srch - (1 - searched)",
+            "let span_first = searched * (vdd_at_srch - vnn_at_srch) - (1 - searched)", "",
+            "* done closes the searches; a run without it is read at its last point",
+            "let t_last = time[length(time) - 1]",
+            "meas tran t_done when v(done)=$&half rise=1",
+            "let done_seen = t_done gt 0",
+            "let t_end = done_seen * (t_done + 2n) + (1 - done_seen) * t_last",
+            "let t_end = t_end - (t_end gt t_last) * (t_end - t_last)", "",
+            "* rails from the first ACT edge on, or over the whole run without one",
+            "meas tran t_act when v(act)=$&half rise=1",
+            "let t_awake = (t_act gt 0) * t_act",
+            "meas tran vpp_min min v(vpp) from=$&t_awake to=$&t_end",
+            "meas tran vnn_max max v(vnn) from=$&t_awake to=$&t_end", ""]
+
+
 def macro_deck(words, vvp, wake=False, update=None):
     flags = mtj_flags(update if update else words)
     title = "update" if update else "wake" if wake else "macro"
     lines = [f"NVTCAM {title} testbench", HEADER, ""]
     lines += library()
-    lines += [f".include ../spice/{block}.sp" for block in (PATH_BLOCKS if wake else BLOCKS)]
+    lines += [f".include ../spice/{block}.sp" for block in BLOCKS]
     states = "update" if update else "wake" if wake else "macro"
     lines += [f".include states/{states}.inc", "", OUTPUT_STAGE]
     lines += ["* supply, clock and reset release",
@@ -248,25 +314,22 @@ def macro_deck(words, vvp, wake=False, update=None):
               "RRSTN RSTN_S RST_N 300",
               "VRST RST_S 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
               "RRST RST_S RST 300", ""]
-    lines.append(controller(vvp))
+    lines.append(controller(vvp, wake=wake))
     lines += ["", path_instance(), ""]
+    lines += ["* word-line supply and supply monitor, wired as in the core",
+              "XWL SUPPLY_OK READY VPP VNN VDD VSSA VSS wordline_supply",
+              "XM SLEEP SUPPLY_OK VDD VSS supply_monitor"]
     if wake:
-        lines += ["* word-line rails on the supply's reservoirs, READY held, and the supply monitor",
-                  "XRES VPP VNN VDD VSS wl_reservoir",
-                  "RRDY VDD READY 300",
-                  "XM SLEEP SUPPLY_OK VDD VSS supply_monitor",
-                  f".ic v(vpp)={VPP_LEVEL} v(vnn)={{vdd-{VNN_SPAN}}}", ""]
+        lines += ["", "* settled sleep state, VPP held through the operating point and released at its end"]
+        lines += SLEEP_STATE + [""]
     else:
-        lines += ["* word-line supply and supply monitor, wired as in the core",
-                  "XWL SUPPLY_OK READY VPP VNN VDD VSSA VSS wordline_supply",
-                  "XM SLEEP SUPPLY_OK VDD VSS supply_monitor",
-                  f".ic v(vpp)={VPP_LEVEL} v(vnn)={{vdd-{VNN_SPAN}}}", ""]
+        lines += [f".ic v(vpp)={VPP_LEVEL} v(vnn)={{vdd-{VNN_SPAN}}}", ""]
         lines += awake_state() + [""]
     lines += ["* output loads beside the controller inputs"]
     lines += [f"XLM{index} MATCH{index} VSS cparasitic c=10f" for index in range(WORDS)]
     lines += ["XLG GOOD VSS cparasitic c=10f", ""]
-    lines += [".control", "set num_threads=1", saves(),
-              "* XSPICE lowers trtol to 1. These settings hold every MTJ flip within 0.2 ns of a run",
+    lines += [".control", "set num_threads=1", saves()] + ([wake_saves()] if wake else [])
+    lines += ["* XSPICE lowers trtol to 1. These settings hold every MTJ flip within 0.2 ns of a run",
               "* with reltol 1e-4 and trtol 1 over a write, at a quarter of its time points.",
               "set xtrtol=7",
               "option reltol=1e-3",
@@ -276,19 +339,28 @@ def macro_deck(words, vvp, wake=False, update=None):
               "* the fill-in by five. These keep the diagonal, with the same iterations and time points.",
               "option pivtol=1e-18 pivrel=1e-8",
               "* With a 1 ns maximum step the macro run at ss, -40 C stopped in a row driver's isolation",
-              "* diode at 352 ns, and with 0.5 ns the wake run at 9 ns. 0.5 ns passed the first, 0.2 ns the second.",
-              f"tran 200p {UPDATE_STOP_TIME if update else WAKE_STOP_TIME if wake else STOP_TIME} 0 0.2n",
-              "let half = vecmax(v(vdd)) / 2", ""]
-    if update or wake:
-        figure, meaning = ("write_errors", "off the updated table") if update else ("flipped_mtjs", "that left the stored table")
+              "* diode at 352 ns, and with 0.5 ns the wake run at 9 ns. 0.5 ns passed the first, 0.2 ns the second."]
+    if wake:
+        lines += wake_run()
+    else:
+        lines.append(f"tran 200p {UPDATE_STOP_TIME if update else STOP_TIME} 0 0.2n")
+    lines += ["let half = vecmax(v(vdd)) / 2", ""]
+    if wake:
+        lines += wake_events()
+        lines += ["* every MTJ at the end"]
+        lines += state_vector(flags, "t_end", "e")
+        lines += expected_vectors(flags)
+        lines += ["", "* count MTJs that left the stored table", "let flipped_mtjs = 0"]
+        for index in range(WORDS):
+            lines.append(f"let flipped_mtjs = flipped_mtjs + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
+    elif update:
         lines += ["* done closes the searches", "meas tran t_done when v(done)=$&half rise=1", "let t_end = t_done + 2n", ""]
         lines += ["* every MTJ at the end"]
         lines += state_vector(flags, "t_end", "e")
         lines += expected_vectors(flags)
-        lines += ["", f"* count MTJs {meaning}"]
-        lines += [f"let {figure} = 0"]
+        lines += ["", "* count MTJs off the updated table", "let write_errors = 0"]
         for index in range(WORDS):
-            lines.append(f"let {figure} = {figure} + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
+            lines.append(f"let write_errors = write_errors + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
     else:
         lines += ["* the eighth response closes the load; done closes the searches",
                   "meas tran t_written when v(resp3)=$&half rise=1",
@@ -305,11 +377,17 @@ def macro_deck(words, vvp, wake=False, update=None):
             lines.append(f"let flipped_mtjs = flipped_mtjs + mean(abs((e{index} gt 0.5) - (w{index} gt 0.5))) * length(expect{index})")
     lines += ["", "* host script counters, read as binary"]
     lines += counter("serr", 8, "t_end") + counter("cerr", 4, "t_end") + counter("resp", 8, "t_end")
-    lines += ["meas tran vpp_min min v(vpp)", "meas tran vnn_max max v(vnn)",
-              "let search_errors = serr", "let command_errors = cerr", "let responses = resp",
-              "let done_ns = t_done * 1e9"]
+    if wake:
+        lines += ["* a run whose searches never end reads 255, the host counter's ceiling",
+                  "let search_errors = done_seen * serr + (1 - done_seen) * 255"]
+    else:
+        lines += ["meas tran vpp_min min v(vpp)", "meas tran vnn_max max v(vnn)", "let search_errors = serr"]
+    lines += ["let command_errors = cerr", "let responses = resp", "let done_ns = t_done * 1e9"]
     figures = ["search_errors"] + ([] if wake else ["write_errors"]) + ([] if update else ["flipped_mtjs"])
-    lines += ["print " + " ".join(figures + ["command_errors", "responses", "done_ns", "vpp_min", "vnn_max"])]
+    figures += ["command_errors", "responses", "done_ns", "vpp_min", "vnn_max"]
+    lines += ["print " + " ".join(figures)]
+    if wake:
+        lines += ["print vpp_first span_first good_first_ns good_last_ns"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -2,8 +2,8 @@
 .subckt core_gate ACT SRCH SET CLR SUPPLY_OK READY RST ACT_G SRCH_G SET_G CLR_G GOOD VDD VSSA VSS
 
 * GOOD = SUPPLY_OK READY
-* Always on, so GOOD stays low in sleep while READY floats up with VSSA. The devices that
-* are off across the full supply in sleep are thick oxide. The two that pull GOOD down are
+* Always on, so GOOD stays low in sleep. The devices that are off across the full supply in
+* sleep are thick oxide. The two that pull GOOD down are
 * thin oxide, because a thick-oxide device barely conducts at 0.7 V, and in sleep they are
 * on with no drain voltage, so only their gate current flows.
 XGA1 GOOD_B SUPPLY_OK VDD VDD sg13_lv_pmos w=2u l=0.13u

@@ -14,19 +14,24 @@ XK1M OK EN_B VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 * delayed bias good for the latches
 * The reference overshoots and rings as it starts, so the pumps and READY wait about
 * 250 ns at tt.
-* Weak pull-downs delay only the rising edge, so EN falling clears it at once.
-XL1P K1 OK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XL1N K1 OK VSSA VSS sg13_lv_nmos w=0.15u l=8u
+* Each delay node rests discharged to VSSA and only a weak pull-up charges it, so the chain
+* comes up cleared at power-up and whenever VSSA returns after a wake, and EN falling
+* clears it at once. The 0.15/2 um pull-ups give the delay of the 0.15/8 um NMOS pull-downs
+* of the chain before, within 10 % at every corner.
+XL0P OK_B OK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XL0N OK_B OK VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
+XL1P K1 OK_B VDD VDD sg13_lv_pmos w=0.15u l=2u
+XL1N K1 OK_B VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
 XL1C K1 VSSA cap_cmim w=14u l=14u
-XL2P OKD_B K1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XL2N OKD_B K1 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
-XL3P K3 OKD_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XL3N K3 OKD_B VSSA VSS sg13_lv_nmos w=0.15u l=8u
+XL2P K1_B K1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XL2N K1_B K1 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
+XL3P K3 K1_B VDD VDD sg13_lv_pmos w=0.15u l=2u
+XL3N K3 K1_B VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
 XL3C K3 VSSA cap_cmim w=14u l=14u
-XL4P OKD K3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XL4N OKD K3 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
-XL5P OKD_N OKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XL5N OKD_N OKD VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
+XL4P OKD_N K3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XL4N OKD_N K3 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
+XL5P OKD OKD_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XL5N OKD OKD_N VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * pump clocks, RUN = EN OKD REQ
 * The pumps wait with the latches, because the reference overshoots as it starts.
@@ -47,7 +52,7 @@ XRNN3 RN_N2 REQN VSSA VSS sg13_lv_nmos w=0.9u l=0.13u
 XRNP4 RUNN RN_Y_B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XRNN4 RUNN RN_Y_B VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* REQP seen high once the comparator is valid, latched until EN falls
+* REQP seen high once the comparator is valid, latched until OKD falls
 * READY waits for a comparator that first read its rail short and then reached, because at a
 * fast cold start the comparators can read reached before the reference has settled.
 XHP1P HP1 OKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -58,15 +63,17 @@ XHP2P HP2 HP1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XHP2N HP2 HP1 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 XHP3P HPY1 HP2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XHP3Q SEENP_B SEENP HPY1 VDD sg13_lv_pmos w=1u l=0.13u
-XHP3R SEENP_B EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XHP3R SEENP_B OKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XHP3N SEENP_B HP2 HPN3 VSS sg13_lv_nmos w=0.6u l=0.13u
 XHP3M SEENP_B SEENP HPN3 VSS sg13_lv_nmos w=0.6u l=0.13u
-XHP3L HPN3 EN VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
+XHP3L HPN3 OKD VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
 XHP4P SEENP SEENP_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XHP4N SEENP SEENP_B VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* VPP reached, latched until EN falls
-* SETP = OKD SEENP and not REQP, QP_B = not (EN (SETP + QP))
+* VPP reached, latched until OKD falls
+* The latches clear on OKD, not EN. After a wake or a fast power-up EN can rise while VSSA is
+* still near VDD, and OKD stays low for the whole delay once VSSA is down.
+* SETP = OKD SEENP and not REQP, QP_B = not (OKD (SETP + QP))
 XSP1P1 SP1_Y1 REQP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XSP1P2 SP1_Y2 OKD_N SP1_Y1 VDD sg13_lv_pmos w=1.5u l=0.13u
 XSP1P3 SETP SEENP_B SP1_Y2 VDD sg13_lv_pmos w=1.5u l=0.13u
@@ -75,14 +82,14 @@ XSP1N2 SETP OKD_N VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 XSP1N3 SETP SEENP_B VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 XSP2P1 SP2_Y1 SETP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XSP2P2 QP_B QP SP2_Y1 VDD sg13_lv_pmos w=1u l=0.13u
-XSP2P3 QP_B EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSP2P3 QP_B OKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSP2N1 QP_B SETP SP2_N1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XSP2N2 QP_B QP SP2_N1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XSP2N3 SP2_N1 EN VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
+XSP2N3 SP2_N1 OKD VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
 XSP3P QP QP_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSP3N QP QP_B VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* REQN seen high once the comparator is valid, latched until EN falls
+* REQN seen high once the comparator is valid, latched until OKD falls
 * READY waits for a comparator that first read its rail short and then reached, because at a
 * fast cold start the comparators can read reached before the reference has settled.
 XHN1P HN1 OKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -93,10 +100,10 @@ XHN2P HN2 HN1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XHN2N HN2 HN1 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 XHN3P HNY1 HN2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XHN3Q SEENN_B SEENN HNY1 VDD sg13_lv_pmos w=1u l=0.13u
-XHN3R SEENN_B EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XHN3R SEENN_B OKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XHN3N SEENN_B HN2 HNN3 VSS sg13_lv_nmos w=0.6u l=0.13u
 XHN3M SEENN_B SEENN HNN3 VSS sg13_lv_nmos w=0.6u l=0.13u
-XHN3L HNN3 EN VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
+XHN3L HNN3 OKD VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
 XHN4P SEENN SEENN_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XHN4N SEENN SEENN_B VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -109,20 +116,24 @@ XSN1N2 SETN OKD_N VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 XSN1N3 SETN SEENN_B VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 XSN2P1 SN2_Y1 SETN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XSN2P2 QN_B QN SN2_Y1 VDD sg13_lv_pmos w=1u l=0.13u
-XSN2P3 QN_B EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSN2P3 QN_B OKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSN2N1 QN_B SETN SN2_N1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XSN2N2 QN_B QN SN2_N1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XSN2N3 SN2_N1 EN VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
+XSN2N3 SN2_N1 OKD VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
 XSN3P QN QN_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSN3N QN QN_B VSSA VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* READY
+* READY = QP QN OKD
+* READY is pulled down to VSS, not VSSA, so it reads low in sleep and while VSSA comes down
+* after a wake. Its pull-up is thick oxide because it is off across the full supply in sleep.
 XY1P1 Y1_Y_B QP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XY1P2 Y1_Y_B QN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XY1P3 Y1_Y_B OKD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XY1N1 Y1_Y_B QP Y1_N1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XY1N2 Y1_N1 QN VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
-XY1P3 READY Y1_Y_B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XY1N3 READY Y1_Y_B VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
+XY1N2 Y1_N1 QN Y1_N2 VSS sg13_lv_nmos w=0.6u l=0.13u
+XY1N3 Y1_N2 OKD VSSA VSS sg13_lv_nmos w=0.6u l=0.13u
+XY2P READY Y1_Y_B VDD VDD sg13_hv_pmos w=1u l=0.45u
+XY2N READY Y1_Y_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * VNN clamp request, DIS = OKD OVER
 XD1P DIS_B OKD VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -76,6 +76,18 @@ endfunction
         for (index, column, mtj), high in gen_macro.mtj_flags(words).items():
             self.assertIn(f".param mtj_{index}_{column}_{mtj}={high}\n", text)
 
+    def test_wake_runs_the_real_supply_from_sleep(self):
+        print("checking that the wake bench runs the word-line supply with only VPP held")
+        words = gen_macro.rules(self.write(self.PATTERN))
+        text = gen_macro.macro_deck(words, "build/wake_host.vvp", wake=True)
+        lines = text.split("\n")
+        self.assertIn("XWL SUPPLY_OK READY VPP VNN VDD VSSA VSS wordline_supply", lines)
+        for block in gen_macro.BLOCKS:
+            self.assertIn(f".include ../spice/{block}.sp", lines)
+        self.assertEqual([line for line in lines if line.startswith((".ic", "RRDY", "XRES"))], [".ic v(vpp)={vdd}"])
+        self.assertIn("stop when v(done_late) gt 0.6", lines)
+        self.assertIn("XOSLEEP SLEEP_HELD SLEEP VDD VSS output_stage", lines)
+
     def test_update_rewrites_one_word_and_invalidates_another(self):
         print("checking the table after the update run")
         text = self.PATTERN + """

@@ -38,7 +38,7 @@ what is open is `signoff/pending`, which CI prints.
 | match_sense | spice/match_sense.sp | match-line precharge and sense inverter |
 | column_driver | spice/column_driver.sp | SL = (EVAL + SET + CLR) D1, SLB = EVAL D0 + CLR D1, WBL = CLR D0; in a clear the MTJ that keeps its state carries current in its set direction; SL, SLB and WBL each drive the current of eight cells |
 | row_driver | spice/row_driver.sp | WLN between VPP and ground, WLP_B between VDD and VNN, through level shifters, sequenced so that no line floats; write gate and feedback enable |
-| wordline_supply | spice/wordline_supply.sp and spice/wl_*.sp | bandgap reference, VPP and VNN charge pumps with their comparators and 200 pF reservoirs, VNN regulated from both sides, READY latched until EN falls |
+| wordline_supply | spice/wordline_supply.sp and spice/wl_*.sp | bandgap reference, VPP and VNN charge pumps with their comparators and 200 pF reservoirs, VNN regulated from both sides, READY low until both rails have been read short and then reached with EN high and VSSA down, then latched until EN falls |
 | core_gate | spice/core_gate.sp | GOOD = SUPPLY_OK and READY; blocks ACT, SRCH, SET and CLR while GOOD is low or RST is high |
 | timing | spice/timing.sp | precharge release, evaluation window (six gates and an RC stage), feedback enable after INV1 has decided |
 | sleep_switch | spice/sleep_switch.sp | thick-oxide footer, its slew-limited gate driver, always-on output isolation |
@@ -70,25 +70,32 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 | window slack over the one-bit misses of the word testbench | at least 0.3 ns | 0.184 ns at sf, 105 C, 0.237 ns at sf, -40 C, 0.270 and 0.275 ns at ff, 0.34 to 0.55 ns elsewhere (the same runs by hand, rails at 1.55 V, the word testbench's pattern). Lower rails and other patterns leave less slack | word, every corner |
 | match-line droop, 16-bit match (stretch) | at most 100 mV | 0.29 to 0.58 mV (the same runs by hand) | word, every corner |
 | EN to READY | at most 1000 ns | 182 ns (ff, -40 C, by hand with the 0.2 ns steps the testbench now takes) to 878 ns (ss, 105 C, sign-off run with the 1 ns steps of commit e663ce8), with EN raised from a separate source 250 ns after the supply has settled. In the core EN is SUPPLY_OK, which the monitor raises part-way up a power-up ramp, and from such a ramp the start-up is slower and exceeds 1000 ns at ss | rails, every corner |
+| GOOD's rising edges through a power-up ramp, and the lower rail at that edge | exactly 1, at least 1.52 V | 1 at every corner for the 10 ns and 2 us ramps and at fs and ss for a 10 ns ramp to 1.32 V, rails 1.530 (sf, 2 us) to 1.578 V (ff) (powerup testbench by hand, every corner) | powerup, every corner |
 | rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 90.2 mV at nine corners (sign-off run with the 1 ns steps of commit e663ce8), 110.0 mV at ff, -40 C (by hand with 0.2 ns steps; tt and ss, -40 C moved by at most 2 mV with them), set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
 | largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.707 V at nine corners (sign-off run with 1 ns steps), 1.693 V at ff, -40 C (by hand with 0.2 ns steps) | rails, every corner |
 | search energy, every key bit 1 | at most 400 fJ per bit | 472.2 fJ for the search path, 484.5 fJ with the word-line supply and the monitor (by hand after the sign-off run, whose operating point failed) | energy, tt |
 | power at 10 million searches per second | at most 1 mW | 0.757 mW with the word-line supply's idle current and regulation (the same run by hand) | energy, tt |
 | standby current, array gated off | at most 200 nA | 192.2 nA for the core and its supply alone (search path 83.2, word-line supply 95.2, row drivers 12.6, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA). With the controller's always-on part the macro misses 200 nA | standby, ff, 1.32 V, 105 C |
 | table load and searches: search errors, write errors, flipped MTJs | 0 | 0, 0, 0 at every corner | macro, every corner |
-| wrong responses after a wake from the settled sleep state | 0 | 0 at every corner | wake, every corner |
+| wrong responses after a wake from the settled sleep state | 0 | 0 at tt, ff and sf, with GOOD 443 (ff) to 942 ns (sf) after SLEEP falls and VPP at 1.458 (sf) to 1.508 V (tt) at the first search, pulled down by the ACT edge; no value at ss and fs, whose sleep operating point does not converge at -40 C (wake testbench by hand, every corner) | wake, every corner |
 | single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 | update, tt |
 | MTJs flipped by supply loss | 0 | 0 at every corner for a 1 V/us ramp through the monitor's trip during a search train, with the monitor tripping at 0.917 (fs) to 0.965 V (ss). 0 flipped, 0 bad words, 0 wrong searches and every cut seen for a 3 ns drop to 0.7 V in each pulse of a single-word write at tt. A supply that drops within a few ns to 0.7 V and stays there while a search with every key bit 1 is under way flips MTJs at ss, -40 C, because the evaluation window stretches far past the MTJs' 3 ns switching time before GOOD falls | powercycle every corner, powercut tt |
 
-The supply's start-up is shown for one power-up profile only. The rails testbench raises VDD
+The supply's start-up is shown for three power-up profiles. The rails testbench raises VDD
 from 0 V to the corner's supply in 50 ns, with the footer on, and raises EN from a separate
-source 250 ns after the supply has settled. No testbench shows GOOD through a power-up ramp yet.
+source 250 ns after the supply has settled. The power-up testbench ramps VDD from 0 V in 10 ns
+and in 2 us, with SUPPLY_OK driving EN as in the core, and counts GOOD's rising edges. By hand
+at every corner, and at fs, ss, ff and sf with the 10 ns ramp to 1.32 V as well, GOOD rose
+exactly once, with both rails at 1.53 V or more, 495 to 1273 ns after SUPPLY_OK (1273 ns at ss
+with the 10 ns ramp, over the 1000 ns that EN to READY may take). Other ramps are not shown.
 
 The macro, update and energy testbenches run the word-line supply with its pumps. They hold 29
 of its nodes and the monitor's output at their awake values through the operating point, which
-does not converge otherwise (Design notes, section Awake operating point). The cell, word, wake,
-powercycle and powercut testbenches take the rails from the supply's reservoirs, charged to their
-levels. The rails testbench shows the supply's start-up and regulation.
+does not converge otherwise (Design notes, section Awake operating point). The wake testbench
+runs the supply from the core's sleep operating point, with only VPP held through it and nothing
+held after it. The cell, word, powercycle and powercut testbenches take the rails from the
+supply's reservoirs, charged to their levels. The rails testbench shows the supply's start-up
+and regulation.
 
 The whole-core testbenches run with reltol 1e-3, xtrtol 7, Sparse with pivtol 1e-18 and pivrel
 1e-8, and at most 0.2 ns steps (Design notes, sections Whole-core runs too slow for sign-off,
@@ -118,9 +125,10 @@ d_cosim.
 | standby | the whole core asleep, from its sleep operating point |
 | macro | the search path, the word-line supply and the controller: a table load from the opposite state of every MTJ, then five keys |
 | update | the same: a single-word write, an invalidate and three keys |
-| wake | the search path from the settled sleep state, woken by the controller, rails on the supply's reservoirs |
+| wake | the core with its word-line supply and monitor from the settled sleep state, woken by the controller, which searches in the first cycle it allows; the run ends 2 ns after the host's last response |
 | powercycle | a supply ramp at 1 V/us from 1.04 V to 0.7 V through the monitor's trip during a search train with every key bit 1 |
 | powercut | a supply cut in one pulse of a single-word write, then a search; one run per pulse |
+| powerup | the word-line supply with the monitor, core gate, footer, trip bias, timing block and eight row drivers with their line loads, through a supply ramp from 0 V in 10 ns or 2 us |
 | mtj | the MTJ model alone (`make unit`) |
 
 ## Controller commands
