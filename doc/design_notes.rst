@@ -645,31 +645,33 @@ Rails runs over their limit on a busy machine
    share of the sign-off time.
 
 Sign-off run over 30 minutes
-   The clean-clone CI run of commit e663ce8 took 74 minutes on 8 cores, while two other
-   simulations shared the machine for most of it. The time between each run's deck and its
-   last output line, summed over each testbench's runs, was:
+   The clean-clone CI run of commit 0cfbba9 took 83 minutes on 8 cores, with nothing else
+   running. The time between each run's deck and its last output line, summed over each
+   testbench's runs, was:
 
    ===========  ====  ============  ==============
    testbench    runs  sum (min)     longest (min)
    ===========  ====  ============  ==============
-   macro        5     151.3         31.1
-   rails        10    147.8         20.9
-   cell         310   92.8          0.5
-   powercycle   5     50.3          10.5
-   word         11    39.5          4.3
-   wake         5     35.2          7.4
-   powercut     4     18.6          5.5
-   update       1     11.4          11.4
-   energy       1     8.4           8.4
-   standby      1     3.3           3.3
-   row_driver   11    2.6           0.3
+   rails        10    145.6         18.2
+   macro        5     109.1         23.5
+   powerup      12    95.5          10.4
+   cell         310   86.7          0.5
+   wake         5     76.8          27.3
+   powercycle   5     35.5          8.0
+   word         11    32.2          3.5
+   powercut     4     21.2          6.0
+   energy       1     13.7          13.7
+   update       1     12.2          12.2
+   standby      1     2.8           2.8
+   row_driver   11    2.1           0.2
    ===========  ====  ============  ==============
 
-   The sum is 561 minutes, so 8 cores need at least 70 minutes. The energy run stopped in its
-   operating point, so its share is short. The macro runs take at most 0.2 ns steps over
-   400 ns because of the isolation-diode stops, and the rails runs simulate 2.2 us of
-   start-up, search trains and write pulses. The cell testbench's 310 runs of 18 s each come
-   next. Reaching 30 minutes needs the macro and rails runs at about a third of their time.
+   The sum is 633 minutes, so 8 cores need at least 79 minutes. The macro and wake runs take at
+   most 0.2 ns steps because of the isolation-diode stops, and the wake runs simulate the
+   supply's whole restart (up to 1035 ns at sf). The rails runs simulate 2.2 us of start-up,
+   search trains and write pulses, and the power-up runs up to 4 us at 0.2 ns steps. Each run
+   took about twice as long with eight sharing the machine as it did alone. Reaching 30 minutes
+   needs the rails, macro, power-up and wake runs at about a third of their time.
 
 Wrong decisions undercounted
    The cell testbench counted 2 wrong decisions in 296 mismatch runs in the landing before. Its

@@ -61,32 +61,31 @@ rows). "By hand" means one run of the testbench's deck without mismatch, outside
 
 | figure | limit | value | testbench, corners |
 |---|---|---|---|
-| sensing margin, both polarities | at least 150 mV | 79.7 mV over 298 mismatch runs (fs, -40 C; 2 runs found no operating point at -40 C); without mismatch 85 mV at fs, -40 C (by hand) | cell, every corner |
+| sensing margin, both polarities | at least 150 mV | 79.7 mV over 298 mismatch runs (fs, -40 C; 2 runs found no operating point at -40 C); without mismatch 85 mV at fs, -40 C | cell, every corner |
 | wrong decisions at MATCH | 0 | 0 in the 60 mismatch runs at tt that the row judges; in the margin row's runs 21 of 30 at fs, -40 C decide wrong, with 1 or 2 cells each | cell, every corner |
 | largest gate-source voltage of the select pairs | at most 1.65 V | 1.550 to 1.566 V | cell, every corner |
 | largest voltage on a row-driver device | at most 1.65 V | 1.616 to 1.641 V | row_driver, every corner |
 | row-driver supply current, worst state | at most 5000 nA | 2820 nA (2020 nA from VDD and VPP, against 2190 nA of off current) | row_driver, ff, 1.32 V, 105 C |
-| one-bit miss latency, both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.77 ns (ss, 105 C) with VPP and the VNN span at 1.55 V and the word testbench's key and stored pattern (word testbench at every corner by hand after the sign-off run, whose operating point failed at sf, -40 C). Lower rails within the regulated band and other keys and stored patterns read slower | word, every corner |
-| window slack over the one-bit misses of the word testbench | at least 0.3 ns | 0.184 ns at sf, 105 C, 0.237 ns at sf, -40 C, 0.270 and 0.275 ns at ff, 0.34 to 0.55 ns elsewhere (the same runs by hand, rails at 1.55 V, the word testbench's pattern). Lower rails and other patterns leave less slack | word, every corner |
-| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.29 to 0.58 mV (the same runs by hand) | word, every corner |
-| EN to READY | at most 1000 ns | 182 ns (ff, -40 C, by hand with the 0.2 ns steps the testbench now takes) to 878 ns (ss, 105 C, sign-off run with the 1 ns steps of commit e663ce8), with EN raised from a separate source 250 ns after the supply has settled. In the core EN is SUPPLY_OK, which the monitor raises part-way up a power-up ramp, and from such a ramp the start-up is slower and exceeds 1000 ns at ss | rails, every corner |
-| GOOD's rising edges through a power-up ramp, and the lower rail at that edge | exactly 1, at least 1.52 V | 1 at every corner for the 10 ns and 2 us ramps and at fs and ss for a 10 ns ramp to 1.32 V, rails 1.530 (sf, 2 us) to 1.578 V (ff) (powerup testbench by hand, every corner) | powerup, every corner |
-| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.6 to 90.2 mV at nine corners (sign-off run with the 1 ns steps of commit e663ce8), 110.0 mV at ff, -40 C (by hand with 0.2 ns steps; tt and ss, -40 C moved by at most 2 mV with them), set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
-| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.707 V at nine corners (sign-off run with 1 ns steps), 1.693 V at ff, -40 C (by hand with 0.2 ns steps) | rails, every corner |
-| search energy, every key bit 1 | at most 400 fJ per bit | 472.2 fJ for the search path, 484.5 fJ with the word-line supply and the monitor (by hand after the sign-off run, whose operating point failed) | energy, tt |
-| power at 10 million searches per second | at most 1 mW | 0.757 mW with the word-line supply's idle current and regulation (the same run by hand) | energy, tt |
-| standby current, array gated off | at most 200 nA | 192.2 nA for the core and its supply alone (search path 83.2, word-line supply 95.2, row drivers 12.6, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA). With the controller's always-on part the macro misses 200 nA | standby, ff, 1.32 V, 105 C |
+| one-bit miss latency, both polarities and end columns | at most 2 ns | 0.29 ns (ff, -40 C) to 0.77 ns (ss, 105 C) with VPP and the VNN span at 1.55 V and the word testbench's key and stored pattern. Lower rails within the regulated band and other keys and stored patterns read slower | word, every corner |
+| window slack over the one-bit misses of the word testbench | at least 0.3 ns | 0.184 ns at sf, 105 C, 0.237 ns at sf, -40 C, 0.270 and 0.274 ns at ff, 0.34 to 0.55 ns elsewhere (rails at 1.55 V, the word testbench's pattern). Lower rails and other patterns leave less slack | word, every corner |
+| match-line droop, 16-bit match (stretch) | at most 100 mV | 0.385 mV at ff, 105 C | word, every corner |
+| EN to READY | at most 1000 ns | 180 ns (ff, -40 C) to 890 ns (ss, 105 C), with EN raised from a separate source 250 ns after the supply has settled. In the core EN is SUPPLY_OK, which the monitor raises part-way up a power-up ramp, and from such a ramp the start-up is slower and exceeds 1000 ns at ss | rails, every corner |
+| GOOD's rising edges through a power-up ramp, and the lower rail at that edge | exactly 1, at least 1.52 V | 1 at every corner for the 10 ns and 2 us ramps and at fs and ss for a 10 ns ramp to 1.32 V, rails 1.530 (sf, 2 us) to 1.578 V (ff) | powerup, every corner |
+| rail ripple over search trains, ACT edges and write pulses | at most 60 mV | 60.7 (ss, 105 C) to 109.9 mV (ff, -40 C), set by the write pulse and the ACT edges; search trains at most 26 mV | rails, every corner |
+| largest voltage on a thin supply device | at most 1.65 V | 1.552 to 1.720 V, over 1.65 V at ff (both temperature ends) and tt, -40 C | rails, every corner |
+| search energy, every key bit 1 | at most 400 fJ per bit | 472.1 fJ for the search path, 484.5 fJ with the word-line supply and the monitor | energy, tt |
+| power at 10 million searches per second | at most 1 mW | 0.757 mW with the word-line supply's idle current and regulation | energy, tt |
+| standby current, array gated off | at most 200 nA | 192.1 nA for the core and its supply alone (search path 83.2, word-line supply 95.1, row drivers 12.6, monitor 0.9, isolation 0.2, footer's gate driver 0.1 nA). With the controller's always-on part the macro misses 200 nA | standby, ff, 1.32 V, 105 C |
 | table load and searches: search errors, write errors, flipped MTJs | 0 | 0, 0, 0 at every corner | macro, every corner |
-| wrong responses after a wake from the settled sleep state | 0 | 0 at tt, ff and sf, with GOOD 443 (ff) to 942 ns (sf) after SLEEP falls and VPP at 1.458 (sf) to 1.508 V (tt) at the first search, pulled down by the ACT edge; no value at ss and fs, whose sleep operating point does not converge at -40 C (wake testbench by hand, every corner) | wake, every corner |
+| wrong responses after a wake from the settled sleep state | 0 | 0 at tt, ff and sf, with GOOD 443 (ff) to 942 ns (sf) after SLEEP falls and VPP at 1.458 (sf) to 1.508 V (tt) at the first search, pulled down by the ACT edge; no value at ss and fs, whose sleep operating point does not converge at -40 C | wake, every corner |
 | single-word write and invalidate: search errors, MTJs off the new table | 0 | 0 and 0 | update, tt |
 | MTJs flipped by supply loss | 0 | 0 at every corner for a 1 V/us ramp through the monitor's trip during a search train, with the monitor tripping at 0.917 (fs) to 0.965 V (ss). 0 flipped, 0 bad words, 0 wrong searches and every cut seen for a 3 ns drop to 0.7 V in each pulse of a single-word write at tt. A supply that drops within a few ns to 0.7 V and stays there while a search with every key bit 1 is under way flips MTJs at ss, -40 C, because the evaluation window stretches far past the MTJs' 3 ns switching time before GOOD falls | powercycle every corner, powercut tt |
 
 The supply's start-up is shown for three power-up profiles. The rails testbench raises VDD
 from 0 V to the corner's supply in 50 ns, with the footer on, and raises EN from a separate
 source 250 ns after the supply has settled. The power-up testbench ramps VDD from 0 V in 10 ns
-and in 2 us, with SUPPLY_OK driving EN as in the core, and counts GOOD's rising edges. By hand
-at every corner, and at fs, ss, ff and sf with the 10 ns ramp to 1.32 V as well, GOOD rose
-exactly once, with both rails at 1.53 V or more, 495 to 1273 ns after SUPPLY_OK (1273 ns at ss
+and in 2 us, with SUPPLY_OK driving EN as in the core, and counts GOOD's rising edges. At every
+corner, and at fs and ss with the 10 ns ramp to 1.32 V as well, GOOD rose exactly once, with both rails at 1.53 V or more, 495 to 1273 ns after SUPPLY_OK (1273 ns at ss
 with the 10 ns ramp, over the 1000 ns that EN to READY may take). Other ramps are not shown.
 
 The macro, update and energy testbenches run the word-line supply with its pumps. They hold 29
@@ -159,18 +158,10 @@ The project needs `signoff`, the sign-off command installed on the build machine
 builds everything and runs `signoff run` on every configuration in `signoff/`. Only a last line
 of SIGNOFF PASS is signed off. While rows stand on `signoff/pending` the run ends SIGNOFF OPEN.
 
-The clean-clone CI run of commit e663ce8 took 74 minutes of wall time on 8 cores, with two
-other simulations sharing the machine for most of it. It ended SIGNOFF FAIL on three runs that
-gave no value outside `signoff/pending`. The word testbench at sf, -40 C and the energy testbench
-found no operating point, and the rails testbench at ff, -40 C stopped in an isolation diode.
-The rails testbench now takes at most 0.2 ns steps (Design notes, section Pump restart stops
-the rails testbench), with which it passes at ff, tt and ss, -40 C by hand. The word
-testbench's node set is now on VSSA alone, with which all of its runs converge by hand, and the
-energy testbench now holds SUPPLY_OK through its operating point. These three testbench changes
-came after that run and have not been through `.ci/run`; the circuit netlists are those of
-commit e663ce8. The run is over the 30
-minutes aimed at, and the design notes (section Sign-off run over 30 minutes) say where the
-time goes.
+The clean-clone CI run of commit 0cfbba9 took 83 minutes of wall time on 8 cores (`make test`
+4947 s) and ended SIGNOFF OPEN: every row that failed stands on `signoff/pending`. The results
+table above comes from that run. The run is over the 30 minutes aimed at, and the design notes
+(section Sign-off run over 30 minutes) say where the time goes.
 
 ## Use
 
@@ -184,16 +175,6 @@ time goes.
 
 Tools used: ngspice 45, OpenVAF, Icarus Verilog 13, Yosys, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3. CI installs `make` and `rsync` from Debian.
-
-`.ci/run` on a clean clone of commit 523d3d3 took 49 minutes on 8 cores (01:19 to 02:08)
-and ended SIGNOFF FAIL. The row driver of that commit, which stepped the word lines to VDD and
-ground before the rails, lost the operating point in 86 of the 300 cell runs, 5 of the 10 word
-runs and 3 gate-stress runs, and the rails run at sf, -40 C stopped in the VNN pump's isolation
-diode. The row driver is back to the one of commit 7025f7e, which converges in the failing cell
-and word runs by hand. `.ci/run` has not been run on the present commit, so the rows of the
-results table that the cell, word and rails testbenches give are still those of the sign-off
-run of commit 7025f7e. The design notes (section Sign-off run over 30 minutes) give where the
-time goes.
 
 ## Documents
 
