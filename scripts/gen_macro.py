@@ -345,22 +345,18 @@ def macro_deck(words, vvp, wake=False, update=None):
     else:
         lines.append(f"tran 200p {UPDATE_STOP_TIME if update else STOP_TIME} 0 0.2n")
     lines += ["let half = vecmax(v(vdd)) / 2", ""]
-    if wake:
-        lines += wake_events()
+    if wake or update:
+        if wake:
+            lines += wake_events()
+        else:
+            lines += ["* done closes the searches", "meas tran t_done when v(done)=$&half rise=1", "let t_end = t_done + 2n", ""]
+        figure, meaning = ("flipped_mtjs", "that left the stored table") if wake else ("write_errors", "off the updated table")
         lines += ["* every MTJ at the end"]
         lines += state_vector(flags, "t_end", "e")
         lines += expected_vectors(flags)
-        lines += ["", "* count MTJs that left the stored table", "let flipped_mtjs = 0"]
+        lines += ["", f"* count MTJs {meaning}", f"let {figure} = 0"]
         for index in range(WORDS):
-            lines.append(f"let flipped_mtjs = flipped_mtjs + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
-    elif update:
-        lines += ["* done closes the searches", "meas tran t_done when v(done)=$&half rise=1", "let t_end = t_done + 2n", ""]
-        lines += ["* every MTJ at the end"]
-        lines += state_vector(flags, "t_end", "e")
-        lines += expected_vectors(flags)
-        lines += ["", "* count MTJs off the updated table", "let write_errors = 0"]
-        for index in range(WORDS):
-            lines.append(f"let write_errors = write_errors + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
+            lines.append(f"let {figure} = {figure} + mean(abs((e{index} gt 0.5) - expect{index})) * length(expect{index})")
     else:
         lines += ["* the eighth response closes the load; done closes the searches",
                   "meas tran t_written when v(resp3)=$&half rise=1",
