@@ -327,6 +327,15 @@ Sparse pivots at ss, -40 C
    iterations and time points, and the whole run at ss took 846 s. Every whole-core testbench
    uses these thresholds.
 
+Wake testbench started awake
+   The first runs of the rebuilt wake testbench reached the awake operating point, because
+   d_cosim starts every output at 0, so SLEEP was low through it, and XSPICE solves the first
+   operating point before any digital event. SLEEP's output stage is now fed from the larger
+   of the controller's output and an analog source held at VDD until 1 ns, by when the
+   controller drives SLEEP high itself. The run ends on a copy of DONE delayed by 2 ns, through
+   ``stop when``, because a run paused there and resumed stopped at once with a time step too
+   small at RST.
+
 Sleep operating point at -40 C
    The wake testbench starts from the core's sleep operating point with its real supply. At tt
    a node set alone failed gmin and source stepping, because VPP floats on its reservoir in

@@ -3,9 +3,9 @@
 
 * GOOD = SUPPLY_OK READY
 * Always on, so GOOD stays low in sleep. The devices that are off across the full supply in
-* sleep are thick oxide. The two that pull GOOD down are
-* thin oxide, because a thick-oxide device barely conducts at 0.7 V, and in sleep they are
-* on with no drain voltage, so only their gate current flows.
+* sleep are thick oxide. The two that pull GOOD down are thin oxide, because a thick-oxide
+* device barely conducts at 0.7 V, and in sleep they are on with no drain voltage, so only
+* their gate current flows.
 XGA1 GOOD_B SUPPLY_OK VDD VDD sg13_lv_pmos w=2u l=0.13u
 XGA2 GOOD_B READY VDD VDD sg13_hv_pmos w=1u l=0.45u
 XGA3 GOOD_B SUPPLY_OK GA1 VSS sg13_hv_nmos w=1u l=0.45u
